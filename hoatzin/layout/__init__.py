@@ -1,0 +1,1 @@
+"""Layout generators for hoatzin-sizer (SKY130, klayout.db)."""

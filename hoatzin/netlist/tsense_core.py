@@ -45,7 +45,7 @@ MOS = {
     "M4B":  ("G",   "O3",  "VDD", "VDD"),
     "MD":   ("G",   "G",   "VDD", "VDD"),
     "MSU":  ("R",   "VSS", "VDD", "VDD"),
-    "MSN":  ("R",   "A",   "VSS", "VSS"),
+    "MSN":  ("R",   "N",   "VSS", "VSS"),
     "MK":   ("G",   "R",   "VSS", "VSS"),
     "MPR":  ("PR",  "G",   "VDD", "VDD"),
     "MPCR": ("VREF", "VCP", "PR", "VDD"),

@@ -11,7 +11,6 @@ from pathlib import Path
 
 CELL      = "tsense_core"
 NET       = "g"
-RAILS     = re.compile(r"(vdd|vss|0)(__\w+)?", re.I)
 POINTS    = 40
 START_HZ  = 10.0
 STOP_HZ   = 1e9
@@ -29,43 +28,46 @@ def subcircuit(text, name):
     return match[0].split("\n")
 
 
-def is_transistor(words):
-    models = [word for word in words[5:] if "=" not in word]
-    return len(words) > 5 and bool(models) and re.search(r"[np]fet", models[0], re.I) is not None
+def model(words):
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1].lower() if names else ""
 
 
 def split(lines, net):
     """Move every reader of the net to net_loop; writers and wire pieces stay.
 
     A reader is the gate of a transistor whose channel does not touch the net,
-    or the net's end of a series device whose gate sits on a rail (the tail
-    filter).  The diode at G touches the net with gate and drain, so it stays
-    with the writers and loads the OTA as it does in the closed loop.
+    or the net's end of a kit resistor (the tail filter).  The diode at G
+    touches the net with gate and drain, so it stays with the writers and
+    loads the OTA as it does in the closed loop.
     """
     on = re.compile(rf"{net}(__\w+)?", re.I)
     header, *body = lines
-    out = [header.split()[0] + " " + " ".join(header.split()[1:]) + f" {net}_loop"]
+    out = [re.sub(rf"(?i)^\.subckt\s+{CELL}\b", f".subckt {CELL}_loop", header) + f" {net}_loop"]
     readers = 0
     for line in body:
         words = line.split()
-        if not words or line.lstrip().startswith(".") or not is_transistor(words):
+        if not words or words[0][0].lower() != "x":
             out.append(line)
             continue
-        nodes = words[1:5]
-        drain, gate, source = (bool(on.fullmatch(node)) for node in nodes[:3])
-        if gate and not (drain or source):
-            nodes[1] = f"{net}_loop"
-            readers += 1
-        elif drain != source and not gate and RAILS.fullmatch(nodes[1]):
-            other = nodes[2] if drain else nodes[0]
-            if not RAILS.fullmatch(other):
-                nodes[0 if drain else 2] = f"{net}_loop"
+        kind = model(words)
+        if re.search(r"[np]fet", kind) and len(words) > 5:
+            nodes = words[1:5]
+            drain, gate, source = (bool(on.fullmatch(node)) for node in nodes[:3])
+            if gate and not (drain or source):
+                nodes[1] = f"{net}_loop"
                 readers += 1
-        out.append(" ".join([words[0], *nodes, *words[5:]]))
+            line = " ".join([words[0], *nodes, *words[5:]])
+        elif re.search(r"res_", kind) and len(words) > 3:
+            ends = words[1:3]
+            hits = [bool(on.fullmatch(node)) for node in ends]
+            if hits.count(True) == 1:
+                ends[hits.index(True)] = f"{net}_loop"
+                readers += 1
+            line = " ".join([words[0], *ends, *words[3:]])
+        out.append(line)
     if readers == 0:
         raise ValueError(f"no reader of net {net} to break the loop at")
-    out[0] = out[0].replace(f".subckt {CELL} ", f".subckt {CELL}_loop ", 1) if out[0].lower().startswith(".subckt") else out[0]
-    out[0] = re.sub(rf"(?i)^\.subckt\s+{CELL}\b", f".subckt {CELL}_loop", out[0])
     out[-1] = f".ends {CELL}_loop"
     return out, readers
 

@@ -16,7 +16,7 @@ set num_threads=1
 op
 let running = v(xfast.s)
 
-tran 0.1u 10.2m 0 2u
+tran 0.1u 10.2m 0 5u
 let fast_error = abs(v(xfast.s)/op1.running - 1)
 let slow_error = abs(v(xslow.s)/op1.running - 1)
 meas tran fast_settle when fast_error=0.01 fall=last

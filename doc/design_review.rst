@@ -1,0 +1,159 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst   Findings on the tsense plan and where each is covered
+   ---------------------------------------------------------------------------
+
+==========================
+Design review of tsense
+==========================
+
+1 Findings of the first review
+==============================
+
+The plan was read against the requirements before design work began. Each
+finding below names its failing case, its severity, the fix and the test or run
+that covers it, or the issue still to cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 8:1 pair shares one p-well, so the core runs at 69 nA with RP of
+       780 kohm and VREF falls 0.32 mV/K.
+     - high
+     - RP of 90 um of xhigh_po (six segments of 15 um). In the schematic run
+       of the psrr bench at tt the RR branch carried 90.7 nA at 0 °C and
+       106.3 nA at 50 °C.
+     - Issue 3 (pair solve from the tables and the pytest of the predicted
+       current); trim_error row with issue 4.
+   * - 2
+     - A Miller capacitor from G to B carries VDD into the core, and PSRR at
+       S falls below zero dB.
+     - high
+     - No capacitor joins a VDD-referred net to A, B or S. CB sits from B to
+       VSS and G is loaded by the diode MD.
+     - psrr_10k, loop_phase_margin and loop_gain_margin rows at six corners.
+       The 6 fF limit on parasitic coupling to B is not yet checked and
+       stays with issue 4.
+   * - 3
+     - The 4:1 fault given as a sizing input is sized away.
+     - high
+     - The fault edits MN2's units in the committed sizing file.
+     - Not built; the fault needs the trim bench (issue 4) and stands in
+       signoff/pending.
+   * - 4
+     - Pair units of 5/2 give 2.6 mV of threshold sigma and break the Monte
+       Carlo row.
+     - high
+     - Units of 14/5 (70 um2).
+     - Not built; Monte Carlo stands in signoff/pending.
+   * - 5
+     - A 10/0.5 reset switch holds 42 fC/V and breaks the line row.
+     - high
+     - Switch of about 0.84/0.42 with a half-size dummy.
+     - Not built; the ramp stands in signoff/pending.
+   * - 6
+     - CI cannot finish within 60 minutes with five ramps a reading.
+     - high
+     - One period from the operating point, all temperatures in one session,
+       budget written as runs times seconds over two cores.
+     - Not built beyond the central cell; .ci/run fails when the signoff
+       step passes 2400 s.
+   * - 7
+     - PSRR read at S flatters the period, since the core attenuates the
+       ripple on the RP branch.
+     - medium
+     - The psrr bench reads S and the mirror copy through RR and reports the
+       lower.
+     - psrr_10k row; tests/test_psrr.py holds the ratio of the two readings
+       against 1 + ln 8 within 35 % at tt and 27 °C.
+   * - 8
+     - With the Miller capacitor gone, injecting into A alone may not wake
+       the loop.
+     - medium
+     - The kick device MK sinks current from G.
+     - startup_time and startup_slow rows at six corners.
+
+The model card with 5.71 kohm per um belongs to another library. The
+resistance is taken from the combined library that signoff loads.
+
+2 Cases of the second review
+============================
+
+The cases below came from a second reading of the plan. Each was run on the
+smallest circuit that shows it, or is listed where its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34
+
+   * - #
+     - Case
+     - State
+     - Handling
+   * - 1
+     - The simulator drops the xhigh_po temperature coefficient, so a real
+       die would misread by about 20 °C at 50 °C.
+     - not built
+     - The readout must fold the card's tc1 and tc2 into the period. The
+       rule stands in the readout row of signoff/pending.
+   * - 2
+     - The OTA tail mirrored from G cancels the diode at G, leaving two
+       integrators in the loop.
+     - fixed
+     - With the tail gate joined to G through one 15 um segment, the loop
+       bench gave 4.4° of phase margin at tt and 27 °C. The tail gate GF now
+       reaches G through RF (ten xhigh_po segments of 15 um) and is held to
+       VDD by CF, a pfet capacitor of 400 um2. The loop rows cover it.
+   * - 3
+     - The noise bench tries one phase of the square wave and can miss the
+       worst shift.
+     - not built
+     - The noise bench must sweep the wave in 10 ns steps over its period
+       and report the largest shift. The rule stands in the noise_shift row
+       of signoff/pending.
+   * - 4
+     - The start-up bench passes a core that stays at zero current, and a
+       fast ramp can start a core through coupling alone.
+     - fixed
+     - The bench measures against the running operating point and leaves a
+       failed measure when it is never reached. It ramps VDD in 10 us and
+       in 10 ms. tests/test_startup.py removes the kick and expects both
+       ramps to fail.
+   * - 5
+     - With EN tied high, the SR latch can power up set and stop OUT.
+     - not built
+     - A set latch must time out and clear itself. The rule and its
+       start-up case stand in the logic row of signoff/pending.
+   * - 6
+     - The VREF decoupling capacitor bypasses RR, so the voltage across RR
+       understates the mirror's ripple.
+     - fixed
+     - The psrr bench holds VREF at its own DC level through a source and
+       reads the AC current into it. The RR current at DC is the voltage
+       across RR over its resistance, from two held levels 10 mV apart.
+
+3 Findings while building the central cell
+==========================================
+
+Two faults of the first schematic were found by simulation and are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Case
+     - Fix
+   * - The cascode bias was taken from A, so the core had a second stable
+       state with the cascodes starved and G low, in which the start-up
+       sense read the core as running.
+     - The cascode bias current comes from a copy of G (MPX, MNX, MNB).
+   * - The start-up sense device had its gate on A and 70 um2 of gate, which
+       coupled the supply into A and left psrr_10k at 33.7 dB at ff and 0 °C.
+     - The sense device MSN mirrors the bias node N instead of A.

@@ -1,0 +1,4 @@
+# deliberately garbled sizing file
+[device.MN1
+kind = "nfet"
+w = 14.0

@@ -49,7 +49,7 @@ signoff: $(NETLIST) $(GDS)
 	signoff run signoff/tsense.toml
 
 test: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 clean:
 	rm -rf build

@@ -2,49 +2,44 @@
 * ---------------------------------------------------------------------------
 * psrr.sp   Supply rejection of the PTAT current, read at S and RR
 * ---------------------------------------------------------------------------
-* VREF is held through a switch to a source at its own DC level, so the
-* decoupling capacitor carries no ripple and the whole AC current of the
-* mirror copy flows into the source.  The RR current at DC is the voltage
-* across RR over its resistance, taken from two held levels 10 mV apart.
+* A 1 F capacitor holds VREF at AC ground, so the decoupling capacitor carries
+* no ripple and the whole AC current of the mirror copy flows through vhold.
+* The RR current at DC is the voltage across RR over its resistance, which a
+* second AC run at 1 Hz reads with 1 A injected at VREF and the hold removed.
 
-vsupply vdd 0 dc {vdd} ac 1
-xdut    vdd 0 vref varm g vcp tsense_core
-rswitch vref hold 1e15
+vsupply vdd  0 dc {vdd} ac 1
+xdut    vdd  0 vref varm g vcp tsense_core
+chold   vref hold 1
 vhold   hold 0 dc 0 ac 0
+iinject 0 vref dc 0 ac 0
 
 .control
 set num_threads=1
 
 op
 let supply = v(vdd)
-let vfree  = v(vref)
+let across = v(vref) - v(xdut.rb)
 let sfree  = v(xdut.s)
-set vref0  = "$&vfree"
 
-alter rswitch = 1e-3
-alter vhold dc = $vref0
-op
-let current0 = i(vhold)
-let across0  = v(vref) - v(xdut.rb)
-
-alter vhold dc = $vref0 + 0.01
-op
-let current1 = i(vhold)
-let across1  = v(vref) - v(xdut.rb)
-
-alter vhold dc = $vref0
 ac lin 1 10k 10k
+let ripple_s  = mag(v(xdut.s))/op1.sfree
+let ripple_ac = mag(i(vhold))
 
-let resistance   = (op3.across1 - op2.across0)/(op2.current0 - op3.current1)
-let mirror       = op2.across0/resistance
-let ripple_s     = mag(v(xdut.s))/op1.sfree
-let ripple_rr    = mag(i(vhold))/mirror
-let psrr_s_db    = 20*log10((1/op1.supply)/ripple_s)
+alter chold = 1e-18
+alter @vsupply[acmag] = 0
+alter @iinject[acmag] = 1
+ac lin 1 1 1
+let resistance = mag(v(vref) - v(xdut.rb))
+
+let mirror       = op1.across/resistance
+let ripple_rr    = ac1.ripple_ac/mirror
+let psrr_s_db    = 20*log10((1/op1.supply)/ac1.ripple_s)
 let psrr_rr_db   = 20*log10((1/op1.supply)/ripple_rr)
 let psrr_db      = min(psrr_s_db, psrr_rr_db)
-let ripple_ratio = ripple_rr/ripple_s
+let ripple_ratio = ripple_rr/ac1.ripple_s
 let mirror_na    = mirror*1e9
-print psrr_db psrr_s_db psrr_rr_db ripple_ratio mirror_na
+let rr_mohm      = resistance*1e-6
+print psrr_db psrr_s_db psrr_rr_db ripple_ratio mirror_na rr_mohm
 .endc
 
 .end

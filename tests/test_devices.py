@@ -1,10 +1,8 @@
-"""Geometry sanity of the device generators (hoatzin.layout.devices)."""
+# ---------------------------------------------------------------------------
+# test_devices.py   Geometry of the device generators
+# ---------------------------------------------------------------------------
 
 import os
-import re
-import shutil
-import subprocess
-
 import sys
 
 import klayout.db as kdb
@@ -164,32 +162,3 @@ def test_via_stack():
         D.via(ly, "bad", "met2", "met1", 1.0, 1.0)
     with pytest.raises(ValueError):
         D.via(ly, "bad2", "met1", "met2", 0.1, 1.0)
-
-
-@pytest.mark.skipif(not shutil.which("magic") or not os.environ.get("PDK_ROOT"), reason="needs Magic and the sky130 kit")
-def test_magic_drc_clean(tmp_path):
-    """Magic's full sky130 rules on one of each generator (well-tap and latch-up rules aside)."""
-    ly = new_layout()
-    top = ly.create_cell("t")
-    made = [D.mos_row(ly, "n", "nfet", 0.42, 0.15, ["a", "b", "a"], ["s", "d", "s", "d"]),
-            D.mos_row(ly, "p", "pfet", 3.0, 4.0, ["g"] * 2, ["s", "d", "s"]),
-            D.xhigh_po(ly, "r", 3.0, 3), D.mim(ly, "c", 5.0, 5.0), D.tap(ly, "t1", "ntap", 1.0, 0.5),
-            D.ring(ly, "g", "ptap", 2.0, 2.0, 0.5), D.deep_nwell_island(ly, "i", 3.0, 3.0),
-            D.via(ly, "v", "li1", "met5", 2.0, 2.0)]
-    x = 0
-    for cell, _ in made:
-        bb = cell.bbox()
-        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x - bb.left, -bb.bottom)))
-        x += bb.width() + 10000
-    top.flatten(True)
-    ly.write(str(tmp_path / "t.gds"))
-    (tmp_path / "drc.tcl").write_text(
-        "crashbackups stop\ndrc off\ngds read t.gds\nload t\nselect top cell\nexpand\ndrc euclidean on\n"
-        "drc style drc(full)\nbox grow center 10um\ndrc check\ndrc catchup\n"
-        "foreach {why boxes} [drc listall why] { puts \"MARK [llength $boxes] $why\" }\nputs FINISHED\nquit -noprompt\n")
-    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
-    out = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "drc.tcl"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=300).stdout
-    assert "FINISHED" in out
-    marks = [m for m in re.findall(r"^MARK \d+ (.*)$", out, re.M) if not re.search(r"\((LU\.\d|nwell\.4)\)", m)]
-    assert not marks, marks

@@ -7,7 +7,8 @@ import re
 from conftest import ROOT, SIZING, run_deck
 from hoatzin.netlist import tsense_core as writer
 
-DECK = ROOT / "benches" / "startup.sp"
+FAST = ROOT / "benches" / "startup.sp"
+SLOW = ROOT / "benches" / "startup_slow.sp"
 
 
 def test_core_without_kick_is_failed(tmp_path, simulator):
@@ -16,9 +17,11 @@ def test_core_without_kick_is_failed(tmp_path, simulator):
     text = path.read_text()
     assert re.search(r"(?m)^XMK G R VSS VSS ", text)
     path.write_text(re.sub(r"(?m)^XMK G R VSS VSS ", "XMK G VSS VSS VSS ", text))
-    figures, log = run_deck(tmp_path, DECK, path)
+    figures, log = run_deck(tmp_path, FAST, path)
     assert figures.get("settle_us") == "failed", log[-3000:]
-    assert figures.get("slow_settle_ms") == "failed", log[-3000:]
+    assert 50 < figures["running_s_mv"] < 80
+    figures, log = run_deck(tmp_path, SLOW, path)
+    assert figures.get("settle_ms") == "failed", log[-3000:]
     assert 50 < figures["running_s_mv"] < 80
 
 

@@ -1,12 +1,10 @@
-"""Device-level layout generators for SKY130 (klayout.db).
+# ---------------------------------------------------------------------------
+# devices.py    Transistor, resistor, capacitor, tap and via generators
+# ---------------------------------------------------------------------------
 
-Every generator takes dimensions in um (floats on the 5 nm grid), makes a new
-cell in `layout` (whose dbu must be 0.001) and returns ``(cell, pins)``.  pins
-maps a net name to a list of ``(layer_name, kdb.Box)`` in the cell's own
-database units; layer names are "li1", "met1", ... "met4".
-
-The generators draw no labels: the level above labels its ports.
-"""
+# Dimensions are in um on the 5 nm grid.  Every generator returns (cell, pins),
+# pins mapping a net to (layer name, kdb.Box) pairs in the cell's dbu.  The
+# generators draw no labels; the level above labels its ports.
 
 import math
 

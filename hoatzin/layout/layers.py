@@ -1,10 +1,9 @@
-"""SKY130 GDS layers and the design-rule values that hoatzin's generators rely on.
+# ---------------------------------------------------------------------------
+# layers.py     SKY130 layers and rule values of the generators
+# ---------------------------------------------------------------------------
 
-All lengths are in um.  The values come from the kit's KLayout deck
-($PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc) and Magic's full rule
-set ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, drc(full)); where the two
-differ the stricter one is kept.  Rule names in comments are the kit's.
-"""
+# Lengths in um, from the kit's KLayout deck and Magic's full rule set; where
+# the two differ the stricter value is kept.  Comments name the kit's rules.
 
 DBU = 0.001      # um per database unit
 GRID = 0.005     # manufacturing grid, um

@@ -20,6 +20,11 @@ PROBES = ["A", "B", "S", "RB"]
 POWER  = ("VDD", "VSS")
 RAIL   = {"nfet": "VSS", "pfet": "VDD"}
 
+# core nodes that the supply must not reach, and the nets that follow VDD
+QUIET          = ("A", "B", "S")
+SUPPLY_SIDE    = ("VDD", "G", "GF", "VCP", "PA", "PB", "PR", "T", "O3")
+SUPPLY_CHAINS  = ("MSU_", "RF_")
+
 # ---------------------------------------------------------------------------
 # Geometry, in dbu
 # ---------------------------------------------------------------------------
@@ -56,6 +61,8 @@ MIM_LIFT       = 1200    # band base to capm; channels keep 1.6 um from capm
 MIM_GAP        = 1300    # bottom plate to bottom plate
 MIM_DROP_W     = 1000    # met4 from a plate down to its channel
 
+QUIET_SPACE    = 1500    # extra met3 and met4 space between a quiet net and a supply-side one
+
 SPACE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
 
 
@@ -73,6 +80,19 @@ def gap(left, right):
     if left == right:
         return 630
     return 1600
+
+
+def rank(net):
+    """0 for a quiet net, 1 for another ground-side net, 2 for VSS, 3 for a supply-side net."""
+    if net in QUIET:
+        return 0
+    if net in SUPPLY_SIDE or net.startswith(SUPPLY_CHAINS):
+        return 3
+    return 2 if net == "VSS" else 1
+
+
+def exposed(first, second):
+    return {rank(first), rank(second)} == {0, 3}
 
 
 def shifted(box, dx, dy):
@@ -692,8 +712,8 @@ class Core:
 
     def stack(self):
         """Vertical positions of channels, tracks and bands."""
-        def order(nets):
-            return sorted(nets, key=lambda net: (net not in POWER, net))
+        def order(nets, outward=False):
+            return sorted(nets, key=lambda net: (-rank(net) if outward else rank(net), net))
 
         def xs(entries):
             return [self.entry_x(kind, payload) for kind, payload in entries if kind != "drop"]
@@ -714,12 +734,14 @@ class Core:
                     separate.append(net)
             rows = [(net, False) for net in order(lower) if net not in merged]
             rows += [(net, None) for net in merged]
-            rows += [(net, True) for net in order(upper) if net not in merged]
+            rows += [(net, True) for net in order(upper, outward=True) if net not in merged]
             channel.start = y
             channel.tracks = []
             channel.lookup = {}
             cursor = y + CHANNEL_EDGE
-            for net, side in rows:
+            for index, (net, side) in enumerate(rows):
+                if index and exposed(net, rows[index - 1][0]):
+                    cursor += QUIET_SPACE
                 width = POWER_TRACK_W if net in POWER else TRACK_W
                 track = Track(net, channel, side, width)
                 track.y = cursor + width // 2
@@ -867,7 +889,8 @@ class Core:
             for x in (trunk.want + offset, trunk.want - offset):
                 if not trunk.low <= x <= trunk.high:
                     continue
-                if all(abs(x - each.x) >= (each.width + trunk.width) // 2 + METAL_SPACE for each in taken):
+                if all(abs(x - each.x) >= (each.width + trunk.width) // 2 + METAL_SPACE
+                       + (QUIET_SPACE if exposed(each.net, trunk.net) else 0) for each in taken):
                     trunk.x = x
                     return
         raise ValueError(f"no room for the {trunk.net} trunk")

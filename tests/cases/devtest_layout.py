@@ -1,11 +1,10 @@
-"""Scratch test set for the device generators: writes build/devtest/devtest.gds
-(one top cell "devtest" with every generator placed and wired), the hand-written
-schematic build/devtest/devtest.spice and the signoff config
-build/devtest/devtest.toml.  Run from the project's root:
+# ---------------------------------------------------------------------------
+# devtest_layout.py   One of every device generator, wired for signoff
+# ---------------------------------------------------------------------------
 
-    .venv/bin/python tests/cases/devtest_layout.py
-    signoff run build/devtest/devtest.toml --only drc,lvs,pex
-"""
+# Writes build/devtest/devtest.gds, its schematic and a scratch configuration;
+# run from the project's root, then signoff run build/devtest/devtest.toml
+# --only drc,lvs,pex.
 
 import os
 import sys

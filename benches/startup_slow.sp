@@ -2,8 +2,9 @@
 * ---------------------------------------------------------------------------
 * startup_slow.sp   Core start-up from a slow supply ramp
 * ---------------------------------------------------------------------------
-* A slow ramp gives the kick no help from capacitive coupling.  Steps of up
-* to 50 us suffice because the ramp is quasi-static.
+* A slow ramp gives the kick no help from capacitive coupling.  Steps are
+* held to 10 us, because with 50 us steps the run diverged on the extracted
+* netlist at ss and 0 C.
 
 vslow slow 0 dc {vdd} pwl(0 0 10m {vdd})
 xslow slow 0 slow_vref slow_varm slow_g slow_vcp tsense_core
@@ -14,7 +15,7 @@ set num_threads=1
 op
 let running = v(xslow.s)
 
-tran 1u 10.3m 0 50u
+tran 1u 10.3m 0 10u
 let error = abs(v(xslow.s)/op1.running - 1)
 meas tran settle when error=0.01 fall=last
 meas tran final find error at=10.3m

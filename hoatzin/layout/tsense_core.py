@@ -124,6 +124,7 @@ class Item:
     stubs: list
     rail_x: list           # stripes on the rail net
     diff_top: int = 0      # diffusion top above the band base
+    span: tuple = ()       # x range of the column a MIM lies over
     room: int = 0          # rail extension on the right, for a via
     shift: int = 0         # cell origin right of the core's left edge
     drops: list = field(default_factory=list)     # (net, x, top, via) met4 down to the channel
@@ -576,10 +577,15 @@ class Core:
 
         def fits_above(group):
             trial = self.shelf(above + [group], island.x1, lambda kind: 600)
-            return trial is not None and island_height + height(trial) <= beside_height
+            return trial is not None and (senses(group) or island_height + height(trial) <= beside_height)
 
-        tries = [(fits_beside, beside), (fits_above, above)]
-        for group in sorted(self.free + self.msu_rows(per_row), key=lambda g: -max(item.top for item in g)):
+        def senses(group):
+            return any(net in QUIET for item in group for net, _, _ in item.pins)
+
+        # groups on the core nodes go over the island first, which keeps A and B inside its column
+        groups = sorted(self.free + self.msu_rows(per_row), key=lambda g: (not senses(g), -max(item.top for item in g)))
+        for group in groups:
+            tries = [(fits_above, above)] if senses(group) else [(fits_beside, beside), (fits_above, above)]
             for fits, place in tries:
                 if fits(group):
                     place.append(group)
@@ -603,12 +609,19 @@ class Core:
 
     def overlay(self):
         """Lay each MIM over a band that is, or cheaply becomes, tall enough: bands use met1
-        and met2 only, and trunks keep clear of the plates."""
+        and met2 only, and trunks keep clear of the plates.  A plate on a core node stays over
+        the island.  Plates sharing a band are spread apart, which leaves one wide corridor for
+        trunks between them; the last one keeps MIM_GAP from the next column's tracks."""
         places = [(column.x0, column.x1, column.bands) for column in self.columns]
         places.append((0, self.width, self.top_bands))
-        for mim in sorted(self.mims, key=lambda item: -item.width * item.top):
+        island = [(self.columns[0].x0, self.columns[0].x1, self.columns[0].bands[:self.island_count])]
+
+        def quiet(mim):
+            return any(net in QUIET for net, _, _ in mim.pins)
+
+        for mim in sorted(self.mims, key=lambda item: (not quiet(item), -item.width * item.top)):
             best = None
-            for x0, x1, bands in places:
+            for x0, x1, bands in island if quiet(mim) else places:
                 for band in bands:
                     x = x0 + 400
                     taken = sorted((each.x, each.x + each.width) for each in band.items if each.kind == "mim")
@@ -620,15 +633,28 @@ class Core:
                         continue
                     cost = max(0, mim.top - band.high()) * (x1 - x0)
                     if best is None or cost < best[0]:
-                        best = (cost, band, x)
+                        best = (cost, band, x, x0, x1)
             if best is None:
-                if mim.width + 1200 > self.width:
+                if quiet(mim) or mim.width + 1200 > self.width:
                     return False
                 mim.x = 600
                 self.top_bands.append(Band([mim]))
             else:
                 mim.x = best[2]
                 best[1].items.append(mim)
+                mim.span = best[3:]
+
+        for band in self.all_bands():
+            plates = sorted((each for each in band.items if each.kind == "mim"), key=lambda each: each.x)
+            if len(plates) < 2:
+                continue
+            x0, x1 = plates[0].span
+            spare = x1 - x0 - 1200 - sum(each.width for each in plates)
+            x = x0 + 400
+            for index, each in enumerate(plates):
+                each.x = x
+                x += each.width + (spare * (index + 1) // (len(plates) - 1) - spare * index // (len(plates) - 1)
+                                   if index + 1 < len(plates) else 0)
         return True
 
     def all_bands(self):
@@ -862,6 +888,10 @@ class Core:
                 else:
                     column = self.columns[region]
                     low, high = column.x0 + width // 2 + 100, column.x1 - width // 2 - 100
+                if region == 0 and net in QUIET:
+                    # keep quiet trunks over the p-well and its p-tap ring: the n-ring next to it is VDD
+                    low = max(low, self.px[0] - INNER_RING + width // 2)
+                    high = min(high, self.px[1] + INNER_RING - width // 2)
                 xs = [x for each in members for x in each.xs] or [(low + high) // 2]
                 want = int(round(statistics.median(xs) / 10)) * 10
                 wants.append(Trunk(net, y0, y1, width, want, low, high, False, region))

@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 SIZING      := sizing/tsense_core.toml
 NETLIST     := build/netlist/tsense_core.spice
 GDS         := build/gds/tsense_core.gds
-PACKAGES    := numpy scipy spicelib klayout pytest
+PACKAGES    := klayout pytest
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 

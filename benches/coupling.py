@@ -10,9 +10,9 @@ from pathlib import Path
 
 # Nets that Magic leaves unnamed, such as the resistor chains' inner nodes,
 # cannot be sorted by side and are left out of the sums.
-SUPPLY_SIDE = {"VDD", "G", "GF", "VCP", "PA", "PB", "PR", "T", "O3"}
+SUPPLY_SIDE = {"VDD", "G", "GF", "VCP", "PA", "PB", "PR", "O3"}
 SERIES      = re.compile(r"MSU_\d+")
-VICTIMS     = ("A", "B", "S")
+VICTIMS     = ("A", "B", "S", "VREF", "VARM")
 SCALE       = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE       = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum]?)[a-z]*", re.I)
 

@@ -25,6 +25,9 @@ C5 a G__label4xn1 7e-16
 +
 C6 s VDD 0.25f
 C7 net_45_34 b 9f
+C8 VREF O3 0.5f
+C10 VREF T 4f
+C9 varm__2 VDD 1.25f
 .ends
 """
 
@@ -48,6 +51,8 @@ def test_sums_match_a_hand_count(tmp_path):
     assert values["b_from_supply_ff"] == pytest.approx(2.0 + 1.5 + 0.5)
     assert values["a_from_supply_ff"] == pytest.approx(0.7)
     assert values["s_from_supply_ff"] == pytest.approx(0.25)
+    assert values["vref_from_supply_ff"] == pytest.approx(0.5)
+    assert values["varm_from_supply_ff"] == pytest.approx(1.25)
 
 
 def test_pair_is_counted_in_either_order():
@@ -72,7 +77,7 @@ def test_netlist_without_capacitors_fails(tmp_path):
 
 
 def test_missing_victim_fails(tmp_path):
-    code, values = figures(tmp_path, "C0 b VCP 2f\nC1 a G 1f\n")
+    code, values = figures(tmp_path, "C0 b VCP 2f\nC1 a G 1f\nC2 s G 1f\nC3 VREF G 1f\n")
     assert code != 0 and not values
 
 

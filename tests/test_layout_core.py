@@ -10,10 +10,12 @@ import pytest
 
 from conftest import CASES, ROOT, SIZING
 from hoatzin.layout import layers as R
+from hoatzin.layout import tsense_core as floorplan
 from hoatzin.netlist import tsense_core as netlist
 
 AREA_LIMIT_UM2 = 20000.0
 PROBES         = ["A", "B", "S", "RB"]
+RUN_LIMIT      = 1000    # dbu; shorter runs side by side couple too little to matter
 
 
 def draw(sizing, gds):
@@ -89,3 +91,51 @@ def test_missing_device_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     failing(tmp_path, (CASES / "sizing_garbled.toml").read_text())
+
+
+# ---------------------------------------------------------------------------
+# Supply coupling into the core nodes
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def plan():
+    return floorplan.generate(SIZING)
+
+
+def facing(first, second):
+    """Gap and common run of two boxes that face each other side by side, else None."""
+    gap_x = max(first.left - second.right, second.left - first.right)
+    gap_y = max(first.bottom - second.top, second.bottom - first.top)
+    run_x = min(first.right, second.right) - max(first.left, second.left)
+    run_y = min(first.top, second.top) - max(first.bottom, second.bottom)
+    if gap_x >= 0 and run_y > 0:
+        return gap_x, run_y, kdb.Box(min(first.right, second.right), max(first.bottom, second.bottom),
+                                     max(first.left, second.left), min(first.top, second.top))
+    if gap_y >= 0 and run_x > 0:
+        return gap_y, run_x, kdb.Box(max(first.left, second.left), min(first.top, second.top),
+                                     min(first.right, second.right), max(first.bottom, second.bottom))
+    return None
+
+
+def test_core_nodes_stay_in_the_island_column(plan):
+    right = plan.columns[0].x1
+    for net, layer, box in plan.metal:
+        if net in floorplan.CORE:
+            assert box.right <= right, f"{net} {layer} reaches x = {box.right / 1000} um"
+
+
+def test_supply_side_metal_keeps_clear_of_quiet_nets(plan):
+    """met3 and met4 of a supply-side net run beside a quiet net only with a VSS wire between."""
+    clear = floorplan.METAL_SPACE + floorplan.QUIET_SPACE
+    for layer in ("met3", "met4"):
+        shapes = [(net, box) for net, drawn, box in plan.metal if drawn == layer]
+        ground = kdb.Region([box for net, box in shapes if net == "VSS"])
+        for net, box in shapes:
+            if floorplan.rank(net) != 0:
+                continue
+            for other, near in shapes:
+                side = facing(box, near) if floorplan.rank(other) == 3 else None
+                if side is None or side[0] >= clear or side[1] < RUN_LIMIT:
+                    continue
+                shielded = not (ground & kdb.Region(side[2])).is_empty()
+                assert shielded, f"{layer} {net} {side[0] / 1000} um beside {other} at {box.center()}"

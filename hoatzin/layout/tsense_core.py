@@ -20,10 +20,11 @@ PROBES = ["A", "B", "S", "RB"]
 POWER  = ("VDD", "VSS")
 RAIL   = {"nfet": "VSS", "pfet": "VDD"}
 
-# core nodes that the supply must not reach, and the nets that follow VDD
-QUIET          = ("A", "B", "S")
+# quiet nets keep away from supply-side metal; the core's also stay in the island's column
+CORE           = ("A", "B", "S")
+QUIET          = CORE + ("VREF", "VARM")
 SUPPLY_SIDE    = ("VDD", "G", "GF", "VCP", "PA", "PB", "PR", "T", "O3")
-SUPPLY_CHAINS  = ("MSU_", "RF_")
+SUPPLY_CHAINS  = ("MSU_", "RF_")     # inner nets of the start-up and filter chains
 
 # ---------------------------------------------------------------------------
 # Geometry, in dbu
@@ -60,6 +61,7 @@ PFET_NWELL     = 380     # group nwell past a p-diffusion
 MIM_LIFT       = 1200    # band base to capm; channels keep 1.6 um from capm
 MIM_GAP        = 1300    # bottom plate to bottom plate
 MIM_DROP_W     = 1000    # met4 from a plate down to its channel
+MIM_EDGE       = 800     # plate to its column's right edge: with the 0.4 um between columns, capm.2b
 
 QUIET_SPACE    = 1500    # extra met3 and met4 space between a quiet net and a supply-side one
 
@@ -95,6 +97,10 @@ def exposed(first, second):
     return {rank(first), rank(second)} == {0, 3}
 
 
+def on_core(items):
+    return any(net in CORE for item in items for net, _, _ in item.pins)
+
+
 def shifted(box, dx, dy):
     return kdb.Box(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
 
@@ -124,7 +130,6 @@ class Item:
     stubs: list
     rail_x: list           # stripes on the rail net
     diff_top: int = 0      # diffusion top above the band base
-    span: tuple = ()       # x range of the column a MIM lies over
     room: int = 0          # rail extension on the right, for a via
     shift: int = 0         # cell origin right of the core's left edge
     drops: list = field(default_factory=list)     # (net, x, top, via) met4 down to the channel
@@ -149,6 +154,7 @@ class Track:
     xs: list = field(default_factory=list)
     stubs: list = field(default_factory=list)
     drops: list = field(default_factory=list)
+    rings: set = field(default_factory=set)
     y: int = 0
     x0: int = 0
     x1: int = 0
@@ -168,6 +174,7 @@ class Trunk:
     owner: str = ""
     plate_via: bool = False
     x: int = 0
+    plate_net: str = ""    # the met4 plate's net, for a MIM's keep-out
 
     def joins(self, track):
         return (track.net == self.net and self.y0 < track.y < self.y1
@@ -569,6 +576,14 @@ class Core:
                 return max(self.guard_right + 600, self.nring_right + DNW_KEEPOUT + PFET_NWELL)
             return self.guard_right + 1100
 
+        # groups on the core nodes get bands of their own right over the island, which keeps
+        # A and B inside its column
+        groups = sorted(self.free + self.msu_rows(per_row), key=lambda g: -max(item.top for item in g))
+        sense = [group for group in groups if on_core(group)]
+        sense_bands = self.shelf(sense, island.x1, lambda kind: 600) if sense else []
+        if sense_bands is None:
+            # too wide for the island's column: they take their chances with the rest
+            sense, sense_bands = [], []
         beside, above, rest = [], [], []
 
         def fits_beside(group):
@@ -577,23 +592,19 @@ class Core:
 
         def fits_above(group):
             trial = self.shelf(above + [group], island.x1, lambda kind: 600)
-            return trial is not None and (senses(group) or island_height + height(trial) <= beside_height)
+            return trial is not None and island_height + height(sense_bands + trial) <= beside_height
 
-        def senses(group):
-            return any(net in QUIET for item in group for net, _, _ in item.pins)
-
-        # groups on the core nodes go over the island first, which keeps A and B inside its column
-        groups = sorted(self.free + self.msu_rows(per_row), key=lambda g: (not senses(g), -max(item.top for item in g)))
         for group in groups:
-            tries = [(fits_above, above)] if senses(group) else [(fits_beside, beside), (fits_above, above)]
-            for fits, place in tries:
+            if any(group is each for each in sense):
+                continue
+            for fits, place in ((fits_beside, beside), (fits_above, above)):
                 if fits(group):
                     place.append(group)
                     break
             else:
                 rest.append(group)
         beside_bands = self.shelf(beside, width, beside_x) if beside else []
-        island.bands += self.shelf(above, island.x1, lambda kind: 600) if above else []
+        island.bands += sense_bands + (self.shelf(above, island.x1, lambda kind: 600) if above else [])
         top_bands = self.shelf(rest, width, lambda kind: 600) if rest else []
         if top_bands is None:
             return False
@@ -604,24 +615,39 @@ class Core:
         self.width = width
         if not self.overlay():
             return False
+        self.centre(island)
         self.prune([item for band in self.all_bands() for item in band.items])
         return True
 
+    def centre(self, island):
+        """Slide each band over the island so that its core-node pins sit over the widest gap
+        between the island's plates, where the A and B trunks come up."""
+        plates = sorted((item.x, item.x + item.width) for band in island.bands[:self.island_count]
+                        for item in band.items if item.kind == "mim")
+        edges = [self.px[0]] + [x for plate in plates for x in plate] + [self.px[1]]
+        gaps = [(right - left, (left + right) // 2) for left, right in zip(edges[::2], edges[1::2])]
+        middle = max(gaps)[1]
+        for band in island.bands[self.island_count:]:
+            if any(item.kind == "mim" for item in band.items):
+                continue
+            pins = [item.x + item.shift + box.center().x for item in band.items
+                    for net, _, box in item.pins if net in CORE]
+            if not pins:
+                continue
+            lowest = 600 - min(item.x for item in band.items)
+            highest = island.x1 - 600 - max(item.x + item.width + item.room for item in band.items)
+            move = max(lowest, min(highest, (middle - sum(pins) // len(pins)) // 10 * 10))
+            for item in band.items:
+                item.x += move
+
     def overlay(self):
         """Lay each MIM over a band that is, or cheaply becomes, tall enough: bands use met1
-        and met2 only, and trunks keep clear of the plates.  A plate on a core node stays over
-        the island.  Plates sharing a band are spread apart, which leaves one wide corridor for
-        trunks between them; the last one keeps MIM_GAP from the next column's tracks."""
-        places = [(column.x0, column.x1, column.bands) for column in self.columns]
-        places.append((0, self.width, self.top_bands))
-        island = [(self.columns[0].x0, self.columns[0].x1, self.columns[0].bands[:self.island_count])]
-
-        def quiet(mim):
-            return any(net in QUIET for net, _, _ in mim.pins)
-
-        for mim in sorted(self.mims, key=lambda item: (not quiet(item), -item.width * item.top)):
+        and met2 only, and trunks keep clear of the plates.  A plate on a core node goes over
+        the island if it can.  Plates sharing a band are then spread apart, which leaves one
+        wide corridor for trunks between them."""
+        def spot(mim, places):
             best = None
-            for x0, x1, bands in island if quiet(mim) else places:
+            for x0, x1, bands in places:
                 for band in bands:
                     x = x0 + 400
                     taken = sorted((each.x, each.x + each.width) for each in band.items if each.kind == "mim")
@@ -629,32 +655,38 @@ class Core:
                         if x + mim.width + MIM_GAP <= left:
                             break
                         x = max(x, right + MIM_GAP)
-                    if x + mim.width + 400 > x1:
+                    if x + mim.width + MIM_EDGE > x1:
                         continue
                     cost = max(0, mim.top - band.high()) * (x1 - x0)
                     if best is None or cost < best[0]:
-                        best = (cost, band, x, x0, x1)
+                        best = (cost, band, x)
+            return best
+
+        places = [(column.x0, column.x1, column.bands) for column in self.columns]
+        places.append((0, self.width, self.top_bands))
+        island = [(self.columns[0].x0, self.columns[0].x1, self.columns[0].bands[:self.island_count])]
+        for mim in sorted(self.mims, key=lambda item: (not on_core([item]), -item.width * item.top)):
+            best = (spot(mim, island) if on_core([mim]) else None) or spot(mim, places)
             if best is None:
-                if quiet(mim) or mim.width + 1200 > self.width:
+                if mim.width + 1200 > self.width:
                     return False
                 mim.x = 600
                 self.top_bands.append(Band([mim]))
             else:
                 mim.x = best[2]
                 best[1].items.append(mim)
-                mim.span = best[3:]
 
-        for band in self.all_bands():
-            plates = sorted((each for each in band.items if each.kind == "mim"), key=lambda each: each.x)
-            if len(plates) < 2:
-                continue
-            x0, x1 = plates[0].span
-            spare = x1 - x0 - 1200 - sum(each.width for each in plates)
-            x = x0 + 400
-            for index, each in enumerate(plates):
-                each.x = x
-                x += each.width + (spare * (index + 1) // (len(plates) - 1) - spare * index // (len(plates) - 1)
-                                   if index + 1 < len(plates) else 0)
+        for x0, x1, bands in places:
+            for band in bands:
+                plates = sorted((each for each in band.items if each.kind == "mim"), key=lambda each: each.x)
+                if len(plates) < 2:
+                    continue
+                spare = x1 - x0 - 400 - MIM_EDGE - sum(each.width for each in plates)
+                share = spare // (len(plates) - 1) // 10 * 10
+                x = x0 + 400
+                for each in plates:
+                    each.x = x
+                    x += each.width + share
         return True
 
     def all_bands(self):
@@ -713,6 +745,13 @@ class Core:
         for ring in ("inner", "guard"):
             landing.lower.setdefault("VSS", []).append(("ring", ring))
         landing.lower.setdefault("VDD", []).append(("ring", "nring"))
+
+        # VSS tracks between the island's rows land on the p-ring's side, which joins them
+        for band in bands[1:self.island_count]:
+            for side in (band.below.upper, band.below.lower):
+                if "VSS" in side:
+                    side["VSS"].append(("side", "inner"))
+                    break
         self.channels.append(junction)
         self.junction = junction
         channel = junction
@@ -738,6 +777,7 @@ class Core:
 
     def stack(self):
         """Vertical positions of channels, tracks and bands."""
+        # quiet tracks take the channel's edges, supply-side ones its middle
         def order(nets, outward=False):
             return sorted(nets, key=lambda net: (-rank(net) if outward else rank(net), net))
 
@@ -765,14 +805,17 @@ class Core:
             channel.tracks = []
             channel.lookup = {}
             cursor = y + CHANNEL_EDGE
-            for index, (net, side) in enumerate(rows):
-                if index and exposed(net, rows[index - 1][0]):
-                    cursor += QUIET_SPACE
+            edge = None                   # top of the last track that is not merely ground-side
+            for net, side in rows:
+                if edge is not None and exposed(net, edge[0]):
+                    cursor = max(cursor, edge[1] + METAL_SPACE + QUIET_SPACE)
                 width = POWER_TRACK_W if net in POWER else TRACK_W
                 track = Track(net, channel, side, width)
                 track.y = cursor + width // 2
                 cursor += width + METAL_SPACE
                 channel.tracks.append(track)
+                if rank(net) != 1:
+                    edge = (net, track.y + width // 2)
                 for key in ((False, True) if side is None else (side,)):
                     channel.lookup[(net, key)] = track
             channel.end = cursor - METAL_SPACE + CHANNEL_EDGE if channel.tracks else y + 2 * CHANNEL_EDGE
@@ -816,7 +859,7 @@ class Core:
     def entry_x(self, kind, payload):
         if kind == "rail":
             return self.rail_x(payload)
-        if kind == "ring":
+        if kind in ("ring", "side"):
             return self.ring_x[payload]
         item, stub = payload
         if kind == "drop":
@@ -836,7 +879,7 @@ class Core:
                   "guard": y1 + margin + DNW_BAND + GUARD_GAP + GUARD_RING // 2}
         for channel in self.channels:
             for track in channel.tracks:
-                track.stubs, track.drops, track.xs = [], [], []
+                track.stubs, track.drops, track.xs, track.rings = [], [], [], set()
             for upper_side, side in ((False, channel.lower), (True, channel.upper)):
                 for net, entries in side.items():
                     track = channel.lookup[(net, upper_side)]
@@ -850,6 +893,10 @@ class Core:
                             track.stubs.append((x, payload[0].base + RAIL_H // 2))
                         elif kind == "ring":
                             track.stubs.append((x, ring_y[payload]))
+                            track.rings.add(payload)
+                        elif kind == "side":
+                            track.stubs.append((x, track.y))
+                            track.rings.add(payload)
                         else:
                             item, stub = payload
                             track.stubs.append((x, item.origin()[1] + stub.y))
@@ -861,7 +908,8 @@ class Core:
                 if item.kind == "mim":
                     plate = item.absolute(item.pins[0][2])
                     self.trunks.append(Trunk(f"{item.name} plate", plate.bottom, plate.top, plate.width(),
-                                             plate.center().x, 0, 0, True, owner=item.name, x=plate.center().x))
+                                             plate.center().x, 0, 0, True, owner=item.name, x=plate.center().x,
+                                             plate_net=item.pins[1][0]))
         for track in self.tracks:
             for item, x, top, via in track.drops:
                 self.trunks.append(Trunk(track.net, track.y - track.width // 2 - 100, top, MIM_DROP_W, x, x, x, True,
@@ -879,6 +927,7 @@ class Core:
                 members = list(tracks)
                 if region != "top" and several:
                     members.append(junction[net])
+                members = self.joined(members)
                 if len(members) < 2:
                     continue
                 ys = [each.y - each.width // 2 for each in members] + [each.y + each.width // 2 for each in members]
@@ -888,8 +937,8 @@ class Core:
                 else:
                     column = self.columns[region]
                     low, high = column.x0 + width // 2 + 100, column.x1 - width // 2 - 100
-                if region == 0 and net in QUIET:
-                    # keep quiet trunks over the p-well and its p-tap ring: the n-ring next to it is VDD
+                if region == 0 and net in CORE:
+                    # keep core trunks over the p-well and its p-tap ring: the n-ring next to it is VDD
                     low = max(low, self.px[0] - INNER_RING + width // 2)
                     high = min(high, self.px[1] + INNER_RING - width // 2)
                 xs = [x for each in members for x in each.xs] or [(low + high) // 2]
@@ -913,6 +962,18 @@ class Core:
             if track.x1 - track.x0 < 1000:
                 track.x1 = track.x0 + 1000
 
+    @staticmethod
+    def joined(members):
+        """Tracks landing on one ring are joined through it: of those, only the one nearest
+        the other tracks needs the trunk."""
+        tied = [each for each in members if each.rings]
+        loose = [each for each in members if not each.rings]
+        if len(tied) < 2 or not set.intersection(*(each.rings for each in tied)):
+            return members
+        if not loose:
+            return []
+        return loose + [min(tied, key=lambda each: min(abs(each.y - other.y) for other in loose))]
+
     def allocate(self, trunk):
         taken = [each for each in self.trunks if each.y0 - 400 < trunk.y1 and trunk.y0 - 400 < each.y1]
         for offset in range(0, trunk.high - trunk.low + 2 * abs(trunk.want - trunk.low) + 100, 100):
@@ -920,7 +981,7 @@ class Core:
                 if not trunk.low <= x <= trunk.high:
                     continue
                 if all(abs(x - each.x) >= (each.width + trunk.width) // 2 + METAL_SPACE
-                       + (QUIET_SPACE if exposed(each.net, trunk.net) else 0) for each in taken):
+                       + (QUIET_SPACE if exposed(each.plate_net or each.net, trunk.net) else 0) for each in taken):
                     trunk.x = x
                     return
         raise ValueError(f"no room for the {trunk.net} trunk")

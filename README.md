@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine. The first builds the central 
     make signoff
     make test
 
-Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install numpy, scipy, spicelib, klayout and pytest from PyPI. CI runs `.ci/run`, which calls `make test`, runs `signoff run signoff/tsense.toml` and prints signoff/pending.
+Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout and pytest from PyPI, the two libraries the code imports today. numpy, scipy and spicelib join them with the lookup tables and the sizing core, which are not built yet. CI runs `.ci/run`, which calls `make test`, runs `signoff run signoff/tsense.toml` and prints signoff/pending.
 
 The targets are listed in the table below.
 

@@ -69,14 +69,14 @@ def test_missing_file_fails(tmp_path):
     assert writer.main([str(tmp_path / "absent.toml"), str(tmp_path / "core.spice")]) == 1
 
 
-@pytest.mark.parametrize("old, new", [
-    ("tap      = 2", "tap      = 0"),
-    ("tap      = 2", "tap      = 24"),
-])
-def test_tap_outside_chain_fails(tmp_path, old, new):
+@pytest.mark.parametrize("position", ["first", "last"])
+def test_tap_outside_chain_fails(tmp_path, position):
+    sizes = writer.load(SIZING)["RR"]
+    tap = 0 if position == "first" else sizes["segments"]
     text = SIZING.read_text()
+    old = f"tap      = {sizes['tap']}"
     assert old in text
-    failing(tmp_path, text.replace(old, new))
+    failing(tmp_path, text.replace(old, f"tap      = {tap}"))
 
 
 def test_negative_width_fails(tmp_path):

@@ -22,7 +22,9 @@ MODELS = {
 # ---------------------------------------------------------------------------
 
 # MOS terminals are drain, gate, source, body; a pcap is a pfet whose
-# drain, source and body sit on its plate net.
+# drain, source and body sit on its plate net.  The input pair's well sits
+# on T, because a well on VDD couples the supply into A and B through the
+# gate-to-body capacitance of a pair in weak inversion.
 MOS = {
     "MN1":  ("A",   "A",   "VSS", "VSS"),
     "MN2":  ("B",   "A",   "S",   "VSS"),
@@ -35,8 +37,8 @@ MOS = {
     "MNX":  ("N",   "N",   "VSS", "VSS"),
     "MNB":  ("VCP", "N",   "VSS", "VSS"),
     "M0":   ("T",   "GF",  "VDD", "VDD"),
-    "M1":   ("O1",  "A",   "T",   "VDD"),
-    "M2":   ("O2",  "B",   "T",   "VDD"),
+    "M1":   ("O1",  "A",   "T",   "T"),
+    "M2":   ("O2",  "B",   "T",   "T"),
     "M3":   ("O1",  "O1",  "VSS", "VSS"),
     "M4":   ("O2",  "O2",  "VSS", "VSS"),
     "M5":   ("O3",  "O1",  "VSS", "VSS"),

@@ -38,9 +38,9 @@ that covers it, or the issue still to cover it.
      - high
      - No capacitor joins a VDD-referred net to A, B or S. CB sits from B to
        VSS and G is loaded by the diode MD.
-     - psrr_10k, loop_phase_margin and loop_gain_margin rows at six corners.
-       The 6 fF limit on parasitic coupling to B is not yet checked and
-       stays with issue 4.
+     - psrr_10k, loop_phase_margin and loop_gain_margin rows at six corners;
+       the coupling bench sums the extracted capacitance from VDD-referred
+       nets into A, B and S, and the own row coupling_b holds B to 6 fF.
    * - 3
      - The 4:1 fault given as a sizing input is sized away.
      - high
@@ -109,7 +109,7 @@ smallest circuit that shows it, or is listed where its part is not built.
      - fixed
      - With the tail gate joined to G through one 15 um segment, the loop
        bench gave 4.4° of phase margin at tt and 27 °C. The tail gate GF now
-       reaches G through RF (ten xhigh_po segments of 15 um) and is held to
+       reaches G through RF, a chain of xhigh_po segments, and is held to
        VDD by CF, a pfet capacitor of 400 um2. The loop rows cover it.
    * - 3
      - The noise bench tries one phase of the square wave and can miss the
@@ -135,14 +135,16 @@ smallest circuit that shows it, or is listed where its part is not built.
      - The VREF decoupling capacitor bypasses RR, so the voltage across RR
        understates the mirror's ripple.
      - fixed
-     - The psrr bench holds VREF at its own DC level through a source and
+     - The psrr bench holds VREF at AC ground through a 1 F capacitor and
        reads the AC current into it. The RR current at DC is the voltage
-       across RR over its resistance, from two held levels 10 mV apart.
+       across RR over its resistance, which a second AC run reads at 1 Hz
+       with the hold removed.
 
 3 Findings while building the central cell
 ==========================================
 
-Two faults of the first schematic were found by simulation and are fixed.
+The faults below were found by simulation of the schematic or of the
+extracted netlist, and are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +159,17 @@ Two faults of the first schematic were found by simulation and are fixed.
    * - The start-up sense device had its gate on A and 70 um2 of gate, which
        coupled the supply into A and left psrr_10k at 33.7 dB at ff and 0 °C.
      - The sense device MSN mirrors the bias node N instead of A.
+   * - The input pair's well sat on VDD. In weak inversion its gate-to-body
+       capacitance coupled the supply into A and B, and the psrr figure
+       swung between 32 and 71 dB as the pair's width changed, which points
+       to this path partly cancelling the tail's.
+     - The pair's well sits on T. The figure then rose steadily with the
+       loop's bandwidth.
+   * - At 1.62 V and ss, 0 °C the tail had 0.19 V across it, and its current
+       followed VDD. An ideal tail raised the RR reading from 40.6 to 62 dB
+       there.
+     - The tail is 16 um long, and CB was cut to 12 by 12 um, which raised
+       the loop's crossover above 350 kHz.
+   * - With 50 us steps the slow start-up run diverged on the extracted
+       netlist at ss and 0 °C.
+     - The slow ramp runs in its own bench with 10 us steps.

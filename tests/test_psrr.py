@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 
 import pytest
 
@@ -12,25 +13,26 @@ from hoatzin.netlist import tsense_core as writer
 DECK = ROOT / "benches" / "psrr.sp"
 
 
-def netlist(folder, extra=""):
+def netlist(folder):
     path = folder / "core.spice"
     writer.write(SIZING, path)
-    if extra:
-        path.write_text(path.read_text().replace(".ends tsense_core", f"{extra}\n.ends tsense_core"))
     return path
 
 
-def test_lower_reading_is_taken_when_s_is_worse(tmp_path, simulator):
-    figures, log = run_deck(tmp_path, DECK, netlist(tmp_path))
-    assert figures["psrr_s_db"] < figures["psrr_rr_db"], log[-2000:]
-    assert figures["psrr_db"] == pytest.approx(figures["psrr_s_db"], abs=1e-3)
-
-
 def test_lower_reading_is_taken_when_rr_is_worse(tmp_path, simulator):
-    coupled = netlist(tmp_path, "Ctest VDD PR 1p")
-    figures, log = run_deck(tmp_path, DECK, coupled)
+    figures, log = run_deck(tmp_path, DECK, netlist(tmp_path))
     assert figures["psrr_rr_db"] < figures["psrr_s_db"], log[-2000:]
     assert figures["psrr_db"] == pytest.approx(figures["psrr_rr_db"], abs=1e-3)
+
+
+def test_lower_reading_is_taken_when_s_is_worse(tmp_path, simulator):
+    path = netlist(tmp_path)
+    text = path.read_text()
+    assert re.search(r"(?m)^XMPR PR G VDD VDD ", text)
+    path.write_text(re.sub(r"(?m)^XMPR PR G VDD VDD .*$", "IMPR VDD PR dc 99n", text))
+    figures, log = run_deck(tmp_path, DECK, path)
+    assert figures["psrr_s_db"] < figures["psrr_rr_db"], log[-2000:]
+    assert figures["psrr_db"] == pytest.approx(figures["psrr_s_db"], abs=1e-3)
 
 
 def test_mirror_current_matches_the_core(tmp_path, simulator):
@@ -38,8 +40,6 @@ def test_mirror_current_matches_the_core(tmp_path, simulator):
     assert 85 < figures["mirror_na"] < 115, log[-2000:]
 
 
-@pytest.mark.xfail(reason="listed miss: at tt and 27 C the RR reading carried 0.33 times the ripple at S, "
-                          "not 1 + ln 8 times", strict=False)
 def test_ripple_ratio_against_one_plus_ln8(tmp_path, simulator):
     figures, log = run_deck(tmp_path, DECK, netlist(tmp_path))
     assert figures["ripple_ratio"] == pytest.approx(1 + math.log(8), rel=0.35), log[-2000:]

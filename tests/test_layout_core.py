@@ -139,3 +139,33 @@ def test_supply_side_metal_keeps_clear_of_quiet_nets(plan):
                     continue
                 shielded = not (ground & kdb.Region(side[2])).is_empty()
                 assert shielded, f"{layer} {net} {side[0] / 1000} um beside {other} at {box.center()}"
+
+
+# ---------------------------------------------------------------------------
+# Input pair well
+# ---------------------------------------------------------------------------
+
+def test_pair_sits_in_a_well_of_its_own_tied_to_its_body(plan):
+    body = netlist.MOS["M1"][3]
+    drains = {netlist.MOS["M1"][0], netlist.MOS["M2"][0]}
+    assert netlist.MOS["M2"][3] == body
+
+    def drawn(name):
+        return kdb.Region(plan.top.begin_shapes_rec(plan.layout.layer(*R.LAYERS[name]))).merged()
+
+    pairs = [item for band in plan.all_bands() for item in band.items
+             if item.kind == "pfet" and drains <= {net for net, _, _ in item.pins}]
+    assert len(pairs) == 1
+    x, y = pairs[0].origin()
+    diff = pairs[0].cell.bbox_per_layer(plan.layout.layer(*R.LAYERS["diff"]))
+    diffusion = kdb.Region(floorplan.shifted(diff, x, y))
+    well = drawn("nwell").interacting(diffusion)
+    assert well.count() == 1
+    assert ((drawn("diff") & well) - diffusion).is_empty()
+
+    taps = drawn("tap") & drawn("nsdm") & well
+    tied = kdb.Region([box for net, layer, box in plan.metal if layer == "met1" and net == body])
+    other = kdb.Region([box for net, layer, box in plan.metal if layer == "met1" and net != body])
+    assert not taps.is_empty()
+    assert taps.not_interacting(tied).is_empty()
+    assert taps.interacting(other).is_empty()

@@ -20,11 +20,15 @@ PROBES = ["A", "B", "S", "RB"]
 POWER  = ("VDD", "VSS")
 RAIL   = {"nfet": "VSS", "pfet": "VDD"}
 
-# quiet nets keep away from supply-side metal; the core's also stay in the island's column
+# quiet nets keep away from supply-side metal; the core's also stay in the island's column.
+# The tail node T follows the pair's gates, so it counts as ground-side.
 CORE           = ("A", "B", "S")
 QUIET          = CORE + ("VREF", "VARM")
-SUPPLY_SIDE    = ("VDD", "G", "GF", "VCP", "PA", "PB", "PR", "T", "O3")
+SUPPLY_SIDE    = ("VDD", "G", "GF", "VCP", "PA", "PB", "PR", "O3")
 SUPPLY_CHAINS  = ("MSU_", "RF_")     # inner nets of the start-up and filter chains
+
+# the mirror's gate and cascode sources keep to VDD metal and wells, away from ground-side nets
+MIRROR         = ("G", "PA", "PB", "PR")
 
 # ---------------------------------------------------------------------------
 # Geometry, in dbu
@@ -58,12 +62,25 @@ ITEM_INSET     = {"nfet": 400, "res": 700}
 DNW_KEEPOUT    = 4500    # n-ring outer edge to another nwell, with margin
 PFET_NWELL     = 380     # group nwell past a p-diffusion
 
+# a pfet whose body is not VDD gets a well of its own, tied by its own rail
+WELL_GAP       = 2100    # diffusion to diffusion across two wells: 2 x 0.38 + nwell.2a
+WELL_TOP       = 830     # well's diffusion top to the band top: nwell.2a across an empty channel
+WELL_BASE      = 300     # extra room under the band for the same reason
+COLUMN_GAP     = 300     # diffusion to the tap column, difftap.3
+COLUMN_W       = 500     # tap column beside a diffusion too tall for the rail alone
+
+# VDD well under the mirror's wiring
+SHIELD_MARGIN  = 500     # past the wiring
+SHIELD_CLEAR   = 1300    # to an nfet, resistor, quiet wire or other well: nwell.2a and margin
+
 MIM_LIFT       = 1200    # band base to capm; channels keep 1.6 um from capm
 MIM_GAP        = 1300    # bottom plate to bottom plate
 MIM_DROP_W     = 1000    # met4 from a plate down to its channel
 MIM_EDGE       = 800     # plate to its column's right edge: with the 0.4 um between columns, capm.2b
 
 QUIET_SPACE    = 1500    # extra met3 and met4 space between a quiet net and a supply-side one
+MIRROR_SPACE   = 900     # extra met3 and met4 space between a mirror net and a ground-side one
+SHIELD_REACH   = 5000    # met4 space between two exposed trunks with no shield between
 
 SPACE = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
 
@@ -73,13 +90,16 @@ def um(value):
 
 
 def gap(left, right):
-    if "mim" in (left, right):
-        return MIM_GAP if left == right else 600
-    if left == right == "res":
+    kinds = (left.kind, right.kind)
+    if "mim" in kinds:
+        return MIM_GAP if left.kind == right.kind else 600
+    if kinds == ("res", "res"):
         return 1300
-    if "res" in (left, right):
+    if "res" in kinds:
         return 1000
-    if left == right:
+    if kinds == ("pfet", "pfet") and (own_well(left) or own_well(right)) and left.body != right.body:
+        return WELL_GAP
+    if left.kind == right.kind:
         return 630
     return 1600
 
@@ -93,8 +113,39 @@ def rank(net):
     return 2 if net == "VSS" else 1
 
 
+def tier(net):
+    """Order of tracks from a channel's edge to its middle: quiet, other ground-side, VSS,
+    other supply-side, VDD, mirror."""
+    if net in MIRROR:
+        return 5
+    if net == "VDD":
+        return 4
+    return 3 if rank(net) == 3 else rank(net)
+
+
 def exposed(first, second):
     return {rank(first), rank(second)} == {0, 3}
+
+
+def near_mirror(first, second):
+    """A mirror net and a ground-side one."""
+    return (first in MIRROR and rank(second) < 3) or (second in MIRROR and rank(first) < 3)
+
+
+def spacing(first, second):
+    return QUIET_SPACE if exposed(first, second) else MIRROR_SPACE if near_mirror(first, second) else 0
+
+
+def shields(first, second, third):
+    """Whether a third net run between two that spacing() keeps apart takes up their
+    coupling harmlessly."""
+    if exposed(first, second):
+        return rank(third) in (1, 2)
+    return near_mirror(first, second) and rank(third) == 3 and third not in MIRROR
+
+
+def own_well(item):
+    return item.kind == "pfet" and item.body != RAIL["pfet"]
 
 
 def on_core(items):
@@ -130,7 +181,9 @@ class Item:
     stubs: list
     rail_x: list           # stripes on the rail net
     diff_top: int = 0      # diffusion top above the band base
-    room: int = 0          # rail extension on the right, for a via
+    body: str = ""         # net of the rail under a MOS item
+    column: bool = False   # a tap column on the right, joined to the rail
+    room: int = 0          # rail extension on the right, for a via or the tap column
     shift: int = 0         # cell origin right of the core's left edge
     drops: list = field(default_factory=list)     # (net, x, top, via) met4 down to the channel
     island: bool = False
@@ -252,15 +305,17 @@ class Core:
             self.cells[key] = D.mos_row(self.layout, name, kind, w, l, gates, strips)
         return self.cells[key]
 
-    def mos(self, name, kind, w, l, gates, strips):
+    def mos(self, name, kind, w, l, gates, strips, body=None):
         cell, pins = self.mos_cell(kind, w, l, len(gates))
         W = um(w)
         stripe = [pins[f"s{index}"][0][1] for index in range(len(strips))]
         pad = [pins[f"g{index}"][0][1] for index in range(len(gates))]
-        rail = RAIL[kind]
+        rail = body or RAIL[kind]
         diff = cell.bbox_per_layer(D.layer_index(self.layout, "diff"))
-        item = Item(name, kind, cell, diff.width(), MOS_LIFT, MOS_LIFT + W + PAD_HIGH,
-                    [], [], [], [], diff_top=MOS_LIFT + W)
+        top = W + (WELL_TOP if rail != RAIL[kind] else PAD_HIGH)
+        item = Item(name, kind, cell, diff.width(), MOS_LIFT, MOS_LIFT + top,
+                    [], [], [], [], diff_top=MOS_LIFT + W, body=rail,
+                    column=RAIL_GAP + W > um(R.LATCHUP_REACH))
         item.pins += [(strips[k], "met1", b) for k, b in enumerate(stripe)]
         item.pins += [(gates[i], "met1", b) for i, b in enumerate(pad)]
 
@@ -296,8 +351,10 @@ class Core:
                 item.rail_x.append(box.center().x)
             else:
                 item.stubs.append(Stub(strips[k], box.center().x, box.bottom + 160, False))
+        if item.column:
+            item.room = COLUMN_GAP + COLUMN_W
         if not item.rail_x:
-            item.room = RAIL_EXTENSION
+            item.room += RAIL_EXTENSION
         return item
 
     def capacitor(self, name):
@@ -356,8 +413,10 @@ class Core:
         self.draw_rails()
         self.draw_island()
         self.draw_routing()
+        self.draw_wells()
         self.labels()
         self.check_shorts()
+        self.check_wells()
         for cell in self.layout.top_cells():
             if cell.cell_index() != self.top.cell_index():
                 self.layout.prune_cell(cell.cell_index(), -1)
@@ -386,7 +445,7 @@ class Core:
 
         def chain(name, device, order):
             kind, w, l = size(device)
-            rail = RAIL[kind]
+            rail = N.MOS[device][3] if device in N.MOS else RAIL[kind]
             groups = []
             for index, (drain, gate, source) in enumerate(order):
                 if groups and groups[-1][1][-1] in (drain, source):
@@ -403,7 +462,7 @@ class Core:
                 left, right = max([(source, drain), (drain, source)], key=score)
                 groups.append(([gate], [left, right]))
             names = [name] if len(groups) == 1 else [f"{name}{k}" for k in range(len(groups))]
-            return [self.mos(label, kind, w, l, gates, strips) for label, (gates, strips) in zip(names, groups)]
+            return [self.mos(label, kind, w, l, gates, strips, rail) for label, (gates, strips) in zip(names, groups)]
 
         def interleave(first, second):
             order, ones, others = [], list(first), list(second)
@@ -461,11 +520,19 @@ class Core:
             + chain("MPCR", "MPCR", fingers("MPCR")) + dummy("MPCD1", "MPC1"),
             chain("MD", "MD", fingers("MD")),
             chain("MPX", "MPX", fingers("MPX")),
-            chain("M0", "M0", fingers("M0")),
             chain("MPB", "MPB", fingers("MPB")),
             chain("M34B", "M3B", fingers("M3B") + fingers("M4B")),
         ]
         self.mims = [self.capacitor(name) for name in N.CAPS if devices[name]["kind"] == "mim"]
+
+        # the tail is folded into rows; choose() picks how many fingers a row holds
+        tail = fingers("M0")
+        self.tails = {}
+        for rows in range(1, 7):
+            per_row = -(-len(tail) // rows)
+            starts = range(0, len(tail), per_row)
+            self.tails[per_row] = [chain(f"M0{row}" if len(starts) > 1 else "M0", "M0", tail[start:start + per_row])
+                                   for row, start in enumerate(starts)]
 
         # series start-up chain, folded into rows that fit the block
         drain, gate, source, _ = N.MOS["MSU"]
@@ -520,11 +587,11 @@ class Core:
         for line in self.island_rows:
             x, previous = px0, None
             for item in line:
-                x += ITEM_INSET[item.kind] if previous is None else gap(previous, item.kind)
+                x += ITEM_INSET[item.kind] if previous is None else gap(previous, item)
                 item.x = x
                 x += item.width + item.room
-                previous = item.kind
-            right = max(right, x + ITEM_INSET[previous])
+                previous = item
+            right = max(right, x + ITEM_INSET[previous.kind])
         self.px = (px0, right)
         margin = INNER_RING + INNER_MARGIN
         self.ring_x = {"inner": px0 - INNER_RING // 2,
@@ -539,28 +606,29 @@ class Core:
         shelves = []
         for group in sorted(groups, key=lambda g: -max(item.top for item in g)):
             span = sum(item.width + item.room for item in group) \
-                + sum(gap(a.kind, b.kind) for a, b in zip(group, group[1:]))
+                + sum(gap(a, b) for a, b in zip(group, group[1:]))
             for shelf in shelves:
-                start = max(shelf["x"] + gap(shelf["kind"], group[0].kind), first_x(group[0].kind))
+                start = max(shelf["x"] + gap(shelf["last"], group[0]), first_x(group[0].kind))
                 if start + span + 600 <= x1:
                     break
             else:
                 start = first_x(group[0].kind)
                 if start + span + 600 > x1:
                     return None
-                shelf = {"items": [], "x": start, "kind": None}
+                shelf = {"items": [], "x": start, "last": None}
                 shelves.append(shelf)
             x = start
             for index, item in enumerate(group):
                 if index:
-                    x += gap(group[index - 1].kind, item.kind)
+                    x += gap(group[index - 1], item)
                 item.x = x
                 x += item.width + item.room
-            shelf["x"], shelf["kind"] = x, group[-1].kind
+            shelf["x"], shelf["last"] = x, group[-1]
             shelf["items"] += group
-        return [Band(shelf["items"]) for shelf in shelves]
+        return [Band(shelf["items"], low=-WELL_BASE if any(own_well(each) for each in shelf["items"]) else 0)
+                for shelf in shelves]
 
-    def arrange(self, width, beside_height, per_row):
+    def arrange(self, width, beside_height, per_row, tail_row):
         island = Column(0, self.guard_right - 200, [Band(list(line)) for line in self.island_rows])
         island.bands[0].low = -ISLAND_EDGE
         island.bands[-1].cap = 300 + ISLAND_EDGE
@@ -578,12 +646,23 @@ class Core:
 
         # groups on the core nodes get bands of their own right over the island, which keeps
         # A and B inside its column
-        groups = sorted(self.free + self.msu_rows(per_row), key=lambda g: -max(item.top for item in g))
+        groups = self.free + self.msu_rows(per_row) + self.tails[tail_row]
+        groups = sorted(groups, key=lambda g: -max(item.top for item in g))
         sense = [group for group in groups if on_core(group)]
         sense_bands = self.shelf(sense, island.x1, lambda kind: 600) if sense else []
         if sense_bands is None:
             # too wide for the island's column: they take their chances with the rest
             sense, sense_bands = [], []
+
+        # sense bands fill from the right, so that the first group (the pair, the tallest)
+        # sits next to the core trunks right of the island's plates and the cascodes' gate
+        # stubs do not cross the A and B tracks
+        for band in sense_bands:
+            left = min(item.x for item in band.items)
+            right = max(item.x + item.width + item.room for item in band.items)
+            for item in band.items:
+                item.x = left + right - item.x - item.width - item.room
+
         beside, above, rest = [], [], []
 
         def fits_beside(group):
@@ -604,6 +683,11 @@ class Core:
             else:
                 rest.append(group)
         beside_bands = self.shelf(beside, width, beside_x) if beside else []
+
+        # bands on quiet nets go to the top of the column, next to the junction, which keeps
+        # their trunks short where they run beside the supply's
+        beside_bands.sort(key=lambda band: any(net in QUIET for item in band.items for net, _, _ in item.pins))
+
         island.bands += sense_bands + (self.shelf(above, island.x1, lambda kind: 600) if above else [])
         top_bands = self.shelf(rest, width, lambda kind: 600) if rest else []
         if top_bands is None:
@@ -702,7 +786,7 @@ class Core:
                     continue
                 if item.kind not in RAIL:
                     runs.append(None)
-                elif runs and runs[-1] is not None and runs[-1][0] == item.kind:
+                elif runs and runs[-1] is not None and runs[-1][0] == item.kind and runs[-1][1][-1].body == item.body:
                     runs[-1][1].append(item)
                 else:
                     runs.append((item.kind, [item]))
@@ -724,7 +808,7 @@ class Core:
                         channel.upper.setdefault(stub.net, []).append(("item", (item, stub)))
             for rail_band, kind, items, inside in self.rails:
                 if rail_band is band and not inside:
-                    channel.upper.setdefault(RAIL[kind], []).append(("rail", items))
+                    channel.upper.setdefault(items[0].body, []).append(("rail", items))
             for item in band.items:
                 for drop in item.drops:
                     channel.upper.setdefault(drop[0], []).append(("drop", (item, drop)))
@@ -777,9 +861,9 @@ class Core:
 
     def stack(self):
         """Vertical positions of channels, tracks and bands."""
-        # quiet tracks take the channel's edges, supply-side ones its middle
+        # quiet tracks take the channel's edges, the mirror's its middle
         def order(nets, outward=False):
-            return sorted(nets, key=lambda net: (-rank(net) if outward else rank(net), net))
+            return sorted(nets, key=lambda net: (-tier(net) if outward else tier(net), net))
 
         def xs(entries):
             return [self.entry_x(kind, payload) for kind, payload in entries if kind != "drop"]
@@ -806,9 +890,12 @@ class Core:
             channel.lookup = {}
             cursor = y + CHANNEL_EDGE
             edge = None                   # top of the last track that is not merely ground-side
+            previous = None
             for net, side in rows:
                 if edge is not None and exposed(net, edge[0]):
                     cursor = max(cursor, edge[1] + METAL_SPACE + QUIET_SPACE)
+                if previous is not None and near_mirror(net, previous[0]):
+                    cursor = max(cursor, previous[1] + METAL_SPACE + MIRROR_SPACE)
                 width = POWER_TRACK_W if net in POWER else TRACK_W
                 track = Track(net, channel, side, width)
                 track.y = cursor + width // 2
@@ -816,6 +903,7 @@ class Core:
                 channel.tracks.append(track)
                 if rank(net) != 1:
                     edge = (net, track.y + width // 2)
+                previous = (net, track.y + width // 2)
                 for key in ((False, True) if side is None else (side,)):
                     channel.lookup[(net, key)] = track
             channel.end = cursor - METAL_SPACE + CHANNEL_EDGE if channel.tracks else y + 2 * CHANNEL_EDGE
@@ -868,7 +956,29 @@ class Core:
 
     def rail_x(self, items):
         xs = [each.x + x for each in items for x in each.rail_x]
-        return xs[0] if xs else max(each.x + each.width for each in items) + RAIL_OVERHANG + RAIL_EXTENSION // 2
+        return xs[0] if xs else self.rail_span(items)[1] - RAIL_EXTENSION // 2
+
+    @staticmethod
+    def rail_span(items):
+        x0 = min(each.x for each in items) - RAIL_OVERHANG
+        x1 = max(each.x + each.width + (COLUMN_GAP + COLUMN_W if each.column else RAIL_OVERHANG) for each in items)
+        if not any(each.rail_x for each in items):
+            x1 += RAIL_EXTENSION
+        return x0, x1
+
+    def wells(self):
+        """Outline of each pfet run's well, with the well's net."""
+        found = []
+        for band, kind, items, inside in self.rails:
+            if kind == "pfet":
+                x0, x1 = self.rail_span(items)
+                top = max(each.base + each.diff_top for each in items) + 180
+                found.append((items[0].body, kdb.Box(x0 - 180, band.base - 180, x1 + 180, top)))
+        return found
+
+    def apart(self):
+        """Wells on a net other than VDD, which supply-side met4 keeps off."""
+        return [box for net, box in self.wells() if net != RAIL["pfet"]]
 
     def anchors(self):
         """Where stubs start: via1 centres on pins, rails and rings."""
@@ -944,9 +1054,19 @@ class Core:
                 xs = [x for each in members for x in each.xs] or [(low + high) // 2]
                 want = int(round(statistics.median(xs) / 10)) * 10
                 wants.append(Trunk(net, y0, y1, width, want, low, high, False, region))
-        wants.sort(key=lambda each: each.y0 - each.y1)
+        # quiet trunks go first, VSS next to shield them and VDD next for the mirror's trunks
+        # to run beside; the rest by length
+        wants.sort(key=lambda each: (rank(each.net) != 0, each.net not in POWER, each.net != "VSS", each.y0 - each.y1))
+        apart = self.apart()
         for trunk in wants:
-            self.allocate(trunk)
+            supplies = [each for each in self.trunks if each.net == "VDD" and each.region == trunk.region
+                        and min(each.y1, trunk.y1) - max(each.y0, trunk.y0) > (trunk.y1 - trunk.y0) // 2]
+            if trunk.net in MIRROR and supplies:
+                supply = supplies[0]
+                reach = (supply.width + trunk.width) // 2 + METAL_SPACE
+                side = reach if trunk.want >= supply.x else -reach
+                trunk.want = max(trunk.low, min(trunk.high, supply.x + side))
+            self.allocate(trunk, apart)
             self.trunks.append(trunk)
 
         for track in self.tracks:
@@ -974,21 +1094,49 @@ class Core:
             return []
         return loose + [min(tied, key=lambda each: min(abs(each.y - other.y) for other in loose))]
 
-    def allocate(self, trunk):
-        taken = [each for each in self.trunks if each.y0 - 400 < trunk.y1 and trunk.y0 - 400 < each.y1]
-        for offset in range(0, trunk.high - trunk.low + 2 * abs(trunk.want - trunk.low) + 100, 100):
-            for x in (trunk.want + offset, trunk.want - offset):
-                if not trunk.low <= x <= trunk.high:
-                    continue
-                if all(abs(x - each.x) >= (each.width + trunk.width) // 2 + METAL_SPACE
-                       + (QUIET_SPACE if exposed(each.plate_net or each.net, trunk.net) else 0) for each in taken):
+    def allocate(self, trunk, apart):
+        """The free x nearest the trunk's wish.  Where it can, a trunk keeps SHIELD_REACH from
+        an exposed one unless a shielding trunk runs between them, and a supply-side trunk
+        keeps off the wells in apart."""
+        nearby = [each for each in self.trunks if each.y0 - 400 < trunk.y1 and trunk.y0 - 400 < each.y1]
+        taken, far = [], []
+        for each in nearby:
+            net = each.plate_net or each.net
+            reach = (each.width + trunk.width) // 2 + METAL_SPACE
+            extra = spacing(net, trunk.net)
+            taken.append((each.x - reach - extra, each.x + reach + extra))
+            if extra:
+                between = [other.x for other in nearby if shields(net, trunk.net, other.plate_net or other.net)]
+                far.append((max([x for x in between if x < each.x] + [each.x - reach - SHIELD_REACH]),
+                            min([x for x in between if x > each.x] + [each.x + reach + SHIELD_REACH])))
+        half = trunk.width // 2 + METAL_SPACE
+        wells = []
+        if rank(trunk.net) == 3:
+            wells = [(box.left - half, box.right + half) for box in apart if box.bottom < trunk.y1 and trunk.y0 < box.top]
+
+        # x runs on a 0.1 um grid from the wish; the nearest free x lies next to an edge
+        want = trunk.want
+        for blocked in (taken + far + wells, taken + far, taken):
+            edges = [want, trunk.low + (want - trunk.low) % 100, trunk.high - (trunk.high - want) % 100]
+            for left, right in blocked:
+                edges += [left - (left - want) % 100, right + (want - right) % 100]
+            for x in sorted(edges, key=lambda x: (abs(x - want), x < want)):
+                if trunk.low <= x <= trunk.high and not any(left < x < right for left, right in blocked):
                     trunk.x = x
                     return
         raise ValueError(f"no room for the {trunk.net} trunk")
 
-    def plan(self, width, beside_height, per_row):
-        if not self.arrange(width, beside_height, per_row):
+    def plan(self, width, beside_height, per_row, tail_row, seen=None):
+        """Area of the floorplan, or None where nothing fits or seen holds the same arrangement."""
+        if not self.arrange(width, beside_height, per_row, tail_row):
             return None
+        if seen is not None:
+            places = [column.bands for column in self.columns] + [self.top_bands]
+            key = (width,) + tuple(tuple(tuple((item.name, item.x) for item in band.items) for band in bands)
+                                   for bands in places)
+            if key in seen:
+                return None
+            seen.add(key)
         self.collect()
         self.stack()
         self.anchors()
@@ -997,21 +1145,26 @@ class Core:
         return self.width * height
 
     def choose(self):
-        """Block width, the height both columns may reach and the start-up chain's fold, by area."""
+        """Block width, the height both columns may reach and the folds of the start-up chain
+        and the tail, by area."""
         self.plan_island()
         series = self.msu[1]
         folds = sorted({-(-series // rows) for rows in range(1, 7)})
         island = sum(max(item.top for item in line) + 2500 for line in self.island_rows) + 2 * ISLAND_EDGE
-        best = None
+        best, seen = None, set()
         for extra in range(16000, 64001, 4000):
+            width = self.guard_right + extra
+            tails = [count for count, rows in self.tails.items()
+                     if max(row[0].width + row[0].room for row in rows) + 1200 <= width]
             for per_row in folds:
-                for rise in (0, 10000, 20000, 30000, 45000, 10 ** 9):
-                    try:
-                        area = self.plan(self.guard_right + extra, island + rise, per_row)
-                    except ValueError:
-                        continue
-                    if area is not None and (best is None or area < best[0]):
-                        best = (area, self.guard_right + extra, island + rise, per_row)
+                for tail_row in tails:
+                    for rise in (0, 10000, 20000, 30000, 45000, 10 ** 9):
+                        try:
+                            area = self.plan(width, island + rise, per_row, tail_row, seen)
+                        except ValueError:
+                            continue
+                        if area is not None and (best is None or area < best[0]):
+                            best = (area, width, island + rise, per_row, tail_row)
         if best is None:
             raise ValueError("no floorplan fits")
         self.plan(*best[1:])
@@ -1058,21 +1211,26 @@ class Core:
                     self.draw(layer, shifted(box, x, y), net)
 
     def draw_rails(self):
-        nwells = kdb.Region()
         for index, (band, kind, items, inside) in enumerate(self.rails):
             base = band.base
-            if inside:
-                x0, x1 = self.px
-            else:
-                x0 = min(each.x for each in items) - RAIL_OVERHANG
-                x1 = max(each.x + each.width for each in items) + RAIL_OVERHANG
-            net = RAIL[kind]
-            if not inside and not any(each.rail_x for each in items):
-                x1 += RAIL_EXTENSION
+            x0, x1 = self.px if inside else self.rail_span(items)
+            net = items[0].body
             tap_kind = "ptap" if kind == "nfet" else "ntap"
             cell, pins = D.tap(self.layout, f"rail{index}", tap_kind, (x1 - x0) / 1000, RAIL_H / 1000)
             self.place(cell, x0, base)
             self.metal.append((net, "met1", shifted(pins["tap"][0][1], x0, base)))
+            for each in items:
+                if not each.column:
+                    continue
+                # the column abuts the rail; li1 and met1 close the 0.08 um slit between them
+                cx0 = each.x + each.width + COLUMN_GAP
+                height = each.diff_top - RAIL_H
+                cell, pins = D.tap(self.layout, f"{each.name}_column", tap_kind, COLUMN_W / 1000, height / 1000)
+                self.place(cell, cx0, base + RAIL_H)
+                self.metal.append((net, "met1", shifted(pins["tap"][0][1], cx0, base + RAIL_H)))
+                bridge = kdb.Box(cx0 + 40, base + RAIL_H - 100, cx0 + COLUMN_W - 40, base + RAIL_H + 100)
+                self.draw("li1", bridge)
+                self.draw("met1", bridge, net)
             if inside:
                 # the rail abuts the p-ring's tap; li1 and met1 close the 0.08 um slits between them
                 bridges = [kdb.Box(x0 - 100, base + 40, x0 + 100, base + RAIL_H - 40),
@@ -1082,13 +1240,45 @@ class Core:
                 for bridge in bridges:
                     self.draw("li1", bridge)
                     self.draw("met1", bridge, net)
-            if kind == "pfet":
-                top = max(each.base + each.diff_top for each in items) + 180
-                nwells.insert(kdb.Box(x0 - 180, base - 180, x1 + 180, top))
-        # close gaps under 1.27 um between pfet groups, which nwell.2a forbids; every pfet body is VDD
-        closed = nwells.sized(635, 635, 4).sized(-635, -635, 4).merged()
-        for polygon in closed.each():
-            self.top.shapes(D.layer_index(self.layout, "nwell")).insert(polygon)
+
+    def draw_wells(self):
+        """The pfet runs' wells, and under the mirror's wiring a VDD well that takes the
+        wiring's capacitance off the substrate."""
+        runs = {}
+        for net, box in self.wells():
+            runs.setdefault(net, kdb.Region()).insert(box)
+        nwells = {net: region.dup() for net, region in runs.items()}
+
+        # the shield keeps SHIELD_CLEAR from whatever must not sit in a VDD well or under one
+        keep = kdb.Region(self.island_outline).sized(DNW_KEEPOUT)
+        for band in self.all_bands():
+            for item in band.items:
+                if item.kind in ("nfet", "res"):
+                    x, y = item.origin()
+                    keep.insert(shifted(item.cell.bbox(), x, y))
+        for band, kind, items, inside in self.rails:
+            if kind == "nfet" and not inside:
+                x0, x1 = self.rail_span(items)
+                keep.insert(kdb.Box(x0, band.base, x1, band.base + RAIL_H))
+        for net, region in runs.items():
+            if net != RAIL["pfet"]:
+                keep += region.sized(um(R.NWELL_SPACE))
+        wiring = kdb.Region()
+        for net, layer, box in self.metal:
+            if rank(net) == 0:
+                keep.insert(box)
+            elif net in MIRROR:
+                wiring.insert(box)
+        shield = (wiring.sized(SHIELD_MARGIN) & kdb.Region(self.top.bbox())) - keep.sized(SHIELD_CLEAR)
+        half = um(R.NWELL_WIDTH) // 2
+        nwells.setdefault(RAIL["pfet"], kdb.Region()).insert(shield.sized(-half).sized(half))
+
+        # close gaps under 1.27 um between wells of one net, which nwell.2a forbids; shield
+        # pieces that join no run would float and are left out
+        for net, region in nwells.items():
+            closed = region.sized(635, 635, 4).sized(-635, -635, 4).merged()
+            for polygon in closed.interacting(runs.get(net, kdb.Region())).each():
+                self.top.shapes(D.layer_index(self.layout, "nwell")).insert(polygon)
 
     def draw_island(self):
         box = self.island_box
@@ -1133,6 +1323,21 @@ class Core:
             x = (track.x0 + track.x1) // 2
             index = self.layout.layer(*R.LABELS["met3"])
             self.top.shapes(index).insert(kdb.Text(net, x, track.y))
+
+    def check_wells(self):
+        """A well on a net other than VDD that takes in another well, or comes within
+        nwell.2a of one: a fault in the floorplan."""
+        drawn = kdb.Region(self.top.begin_shapes_rec(D.layer_index(self.layout, "nwell"))).merged()
+        outlines = self.wells()
+        for net in sorted({net for net, _ in outlines} - {RAIL["pfet"]}):
+            own = kdb.Region([box for each, box in outlines if each == net])
+            other = kdb.Region([box for each, box in outlines if each != net])
+            well = drawn.interacting(own)
+            rest = drawn.not_interacting(own)
+            if well.interacting(other).count() or not (well.sized(um(R.NWELL_SPACE) - 1) & rest).is_empty():
+                where = well.bbox()
+                raise ValueError(f"the {net} well at ({where.left / 1000:.2f}, {where.bottom / 1000:.2f}) "
+                                 f"is not kept apart from the other wells")
 
     def check_shorts(self):
         """Metal of two nets closer than the layer's spacing: a fault in the wiring plan."""

@@ -12,7 +12,7 @@ PACKAGES    := klayout pytest
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlist layout signoff test clean
+.PHONY: all venv netlist layout signoff crossings test clean
 
 all: signoff
 
@@ -47,6 +47,9 @@ $(GDS): $(SIZING) $(wildcard hoatzin/layout/*.py) hoatzin/netlist/tsense_core.py
 
 signoff: $(NETLIST) $(GDS)
 	signoff run signoff/tsense.toml
+
+crossings: $(NETLIST) $(GDS)
+	for bench in psrr loop startup startup_slow; do signoff sim signoff/crossings.toml $$bench || exit 1; done
 
 test: venv
 	$(PYTHON) -m pytest -q -rxX tests

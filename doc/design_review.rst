@@ -173,3 +173,37 @@ extracted netlist, and are fixed.
    * - With 50 us steps the slow start-up run diverged on the extracted
        netlist at ss and 0 °C.
      - The slow ramp runs in its own bench with 10 us steps.
+
+4 Crossings of the central cell
+===============================
+
+The psrr, loop, startup and startup_slow benches ran once outside CI on the
+extracted netlist of tsense_core, at ss with 0 °C and 1.62 V, at ff with
+50 °C and 1.62 V, at tt with 27 °C and 1.98 V, and with resistors and
+capacitors at their high and low corners against ss at 0 °C and ff at 50 °C.
+Each figure met its row, as the table below gives. The corners are in
+signoff/crossings.toml, which `make crossings` runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 24
+
+   * - Figure
+     - Range
+     - Worst case
+   * - psrr_db
+     - 45.0 to 56.2 dB
+     - ss, 0 °C, 1.62 V
+   * - phase_margin_deg
+     - 66.1 to 70.3°
+     - ff, 50 °C, low resistors and capacitors
+   * - gain_margin_db
+     - 17.1 to 20.0 dB
+     - ff, 50 °C, low resistors and capacitors
+   * - settle_us
+     - 48.1 to 86.7 us
+     - ss, 0 °C, 1.62 V
+   * - startup_slow settle_ms
+     - 5.70 to 7.50 ms
+     - ss, 0 °C, 1.62 V
+

@@ -1,6 +1,6 @@
 ..
    ---------------------------------------------------------------------------
-   design_review.rst   Findings on the tsense plan and where each is covered
+   design_review.rst   Findings on the tsense architecture and their cover
    ---------------------------------------------------------------------------
 
 ==========================
@@ -10,9 +10,9 @@ Design review of tsense
 1 Findings of the first review
 ==============================
 
-The plan was read against the requirements before design work began. Each
-finding below names its failing case, its severity, the fix and the test or run
-that covers it, or the issue still to cover it.
+The architecture was read against the requirements before design work
+began. Each finding below names its failing case, its severity, the fix and
+the test or run that covers it, or the issue still to cover it.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ that covers it, or the issue still to cover it.
    * - 6
      - CI cannot finish within 60 minutes with five ramps a reading.
      - high
-     - One period from the operating point, all temperatures in one session,
+     - One period from the operating point, all temperatures in one ngspice session,
        budget written as runs times seconds over two cores.
      - Not built beyond the central cell; .ci/run fails when the signoff
        step passes 2400 s.
@@ -79,6 +79,19 @@ that covers it, or the issue still to cover it.
      - medium
      - The kick device MK sinks current from G.
      - startup_time and startup_slow rows at six corners.
+   * - 9
+     - The strobe quantisation can move the line figure by one step, 0.18 °C/V
+       at a 10 ns strobe.
+     - low
+     - Carried in the line budget.
+     - Not built; the strobe stands in signoff/pending.
+   * - 10
+     - The area table is an estimate, not a floorplan.
+     - low
+     - `make layout` writes a floorplan report with the measured bounding
+       box of tsense_core beside the GDS.
+     - The whole block's floorplan stands in signoff/pending with the area
+       row.
 
 The model card with 5.71 kohm per um belongs to another library. The
 resistance is taken from the combined library that signoff loads.
@@ -86,8 +99,9 @@ resistance is taken from the combined library that signoff loads.
 2 Cases of the second review
 ============================
 
-The cases below came from a second reading of the plan. Each was run on the
-smallest circuit that shows it, or is listed where its part is not built.
+The cases below came from a second reading of the architecture. Each was
+run on the smallest circuit that shows it, or is listed where its part is not
+built.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +136,11 @@ smallest circuit that shows it, or is listed where its part is not built.
      - The start-up bench passes a core that stays at zero current, and a
        fast ramp can start a core through coupling alone.
      - fixed
-     - The bench measures against the running operating point and leaves a
-       failed measure when it is never reached. It ramps VDD in 10 us and
-       in 10 ms. tests/test_startup.py removes the kick and expects both
-       ramps to fail.
+     - The benches measure against the running operating point and leave a
+       failed measure when it is never reached. The startup bench ramps VDD
+       in 10 us, and the startup_slow bench in 10 ms under its own row.
+       tests/test_startup.py removes the kick, and neither ramp then starts
+       the core.
    * - 5
      - With EN tied high, the SR latch can power up set and stop OUT.
      - not built

@@ -8,10 +8,11 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from hoatzin.netlist.tsense_core import SUPPLY_CHAINS, SUPPLY_SIDE  # noqa: E402
+
 # Nets that Magic leaves unnamed, such as the resistor chains' inner nodes,
 # cannot be sorted by side and are left out of the sums.
-SUPPLY_SIDE = {"VDD", "G", "GF", "VCP", "PA", "PB", "PR", "O3"}
-SERIES      = re.compile(r"MSU_\d+")
 VICTIMS     = ("A", "B", "S", "VREF", "VARM")
 SCALE       = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE       = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum]?)[a-z]*", re.I)
@@ -27,7 +28,7 @@ def base(node):
 
 
 def supply_side(net):
-    return net in SUPPLY_SIDE or bool(SERIES.fullmatch(net))
+    return net in SUPPLY_SIDE or net.startswith(SUPPLY_CHAINS)
 
 
 def farads(text):

@@ -21,11 +21,10 @@ POWER  = ("VDD", "VSS")
 RAIL   = {"nfet": "VSS", "pfet": "VDD"}
 
 # quiet nets keep away from supply-side metal; the core's also stay in the island's column.
-# The tail node T follows the pair's gates, so it counts as ground-side.
 CORE           = ("A", "B", "S")
 QUIET          = CORE + ("VREF", "VARM")
-SUPPLY_SIDE    = ("VDD", "G", "GF", "VCP", "PA", "PB", "PR", "O3")
-SUPPLY_CHAINS  = ("MSU_", "RF_")     # inner nets of the start-up and filter chains
+SUPPLY_SIDE    = N.SUPPLY_SIDE
+SUPPLY_CHAINS  = N.SUPPLY_CHAINS
 
 # the mirror's gate and cascode sources keep to VDD metal and wells, away from ground-side nets
 MIRROR         = ("G", "PA", "PB", "PR")

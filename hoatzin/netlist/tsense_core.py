@@ -69,6 +69,11 @@ CHAINS = {
     "RF": ("G",    "GF",  "VSS", None),
 }
 
+# Nets that follow VDD, and the chains whose inner nets do; the tail node T
+# follows the pair's gates and counts with the ground side.
+SUPPLY_SIDE   = ("VDD", "G", "GF", "VCP", "PA", "PB", "PR", "O3")
+SUPPLY_CHAINS = ("MSU_", "RF_")
+
 # ---------------------------------------------------------------------------
 # Writer
 # ---------------------------------------------------------------------------

@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -27,14 +29,10 @@ def simulator():
     return MODELS
 
 
-def run_deck(folder, deck, netlist, process="tt", temp=27, vdd=1.8, models=None):
+def run_deck(folder, deck, netlist, process="tt", temp=27, vdd=1.8):
     """Run a bench deck on a netlist; returns its printed figures by name."""
-    import re
-    import subprocess
-
-    models = models or MODELS
     body = Path(deck).read_text().split("\n", 1)[1]
-    text = (f"* {Path(deck).stem} test run\n.lib {models} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+    text = (f"* {Path(deck).stem} test run\n.lib {MODELS} {process}\n.temp {temp}\n.param vdd={vdd}\n"
             f".include {netlist}\n{body}")
     path = Path(folder) / Path(deck).name
     path.write_text(text)

@@ -39,9 +39,6 @@ def sweep(function, start=1.0, stop=1e8, points=60):
 
 
 def test_phase_margin_of_two_poles():
-    unity = POLE1 * GAIN
-    for _ in range(60):
-        unity = math.sqrt((GAIN / abs((1 + 1j * unity / POLE1) * (1 + 1j * unity / POLE2)) ** 1) * unity ** 2)
     low, high = 1.0, 1e8
     for _ in range(200):
         middle = math.sqrt(low * high)

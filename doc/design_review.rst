@@ -28,8 +28,9 @@ the test or run that covers it, or the issue still to cover it.
        780 kohm and VREF falls 0.32 mV/K.
      - high
      - RP of 90 um of xhigh_po (six segments of 15 um). In the schematic run
-       of the psrr bench at tt the RR branch carried 90.7 nA at 0 °C and
-       106.3 nA at 50 °C.
+       of the psrr bench at tt (`signoff sim signoff/tsense.toml psrr
+       --schematic` at commit 61811d1) the RR branch carried 90.7 nA at
+       0 °C and 106.3 nA at 50 °C.
      - Issue 3 (pair solve from the tables and the pytest of the predicted
        current); trim_error row with issue 4.
    * - 2
@@ -159,7 +160,8 @@ built.
 ==========================================
 
 The faults below were found by simulation of the schematic or of the
-extracted netlist, and are fixed.
+extracted netlist of the sizing then current, in ngspice runs of the
+project's benches that were not kept, and are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +194,9 @@ extracted netlist, and are fixed.
 4 Crossings of the central cell
 ===============================
 
-The psrr, loop, startup and startup_slow benches ran once outside CI on the
-extracted netlist of tsense_core, at ss with 0 °C and 1.62 V, at ff with
+The psrr, loop, startup and startup_slow benches ran once outside CI
+(`make crossings` at commit b97ba3a) on the extracted netlist of
+tsense_core, at ss with 0 °C and 1.62 V, at ff with
 50 °C and 1.62 V, at tt with 27 °C and 1.98 V, and with resistors and
 capacitors at their high and low corners against ss at 0 °C and ff at 50 °C.
 Each figure met its row, as the table below gives. The corners are in

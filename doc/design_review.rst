@@ -29,8 +29,8 @@ the test or run that covers it, or the issue still to cover it.
      - high
      - RP of 90 um of xhigh_po (six segments of 15 um). In the schematic run
        of the psrr bench at tt (`signoff sim signoff/tsense.toml psrr
-       --schematic` at commit 61811d1) the RR branch carried 90.7 nA at
-       0 °C and 106.3 nA at 50 °C.
+       --schematic` at commit 61811d1) the RR branch carried 90.8 nA at
+       0 °C and 106.4 nA at 50 °C.
      - Issue 3 (pair solve from the tables and the pytest of the predicted
        current); trim_error row with issue 4.
    * - 2

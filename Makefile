@@ -6,13 +6,14 @@ PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 SIZING      := sizing/tsense_core.toml
+TABLES      := tests/cases/lut
 NETLIST     := build/netlist/tsense_core.spice
 GDS         := build/gds/tsense_core.gds
-PACKAGES    := klayout pytest
+PACKAGES    := klayout numpy pytest
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlist layout signoff crossings test clean
+.PHONY: all venv tables sizing check-sizing netlist layout signoff crossings test clean
 
 all: signoff
 
@@ -26,6 +27,19 @@ $(VENV)/.installed:
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir $(PACKAGES)
 	touch $@
+
+# ---------------------------------------------------------------------------
+# Tables and sizing
+# ---------------------------------------------------------------------------
+
+tables: | venv
+	$(PYTHON) -m hoatzin.lut.sweep $(TABLES)
+
+sizing: | venv
+	$(PYTHON) -m hoatzin.sizing.tsense_core $(TABLES) $(SIZING)
+
+check-sizing: | venv
+	$(PYTHON) -m hoatzin.sizing.check $(SIZING)
 
 # ---------------------------------------------------------------------------
 # Views

@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 SIZING = ROOT / "sizing" / "tsense_core.toml"
 CASES  = ROOT / "tests" / "cases"
+TABLES = CASES / "lut"
+FAULTS = ROOT / "tests" / "faults"
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 

@@ -27,12 +27,14 @@ the test or run that covers it, or the issue still to cover it.
      - The 8:1 pair shares one p-well, so the core runs at 69 nA with RP of
        780 kohm and VREF falls 0.32 mV/K.
      - high
-     - RP of 90 um of xhigh_po (six segments of 15 um). In the schematic run
-       of the psrr bench at tt (`signoff sim signoff/tsense.toml psrr
-       --schematic` at commit 61811d1) the RR branch carried 90.8 nA at
-       0 °C and 106.4 nA at 50 °C.
-     - Issue 3 (pair solve from the tables and the pytest of the predicted
-       current); trim_error row with issue 4.
+     - The sizing tool solves the pair from the tables (V(S) = 65.9 mV at
+       100 nA, tt, 27 °C) and sets RP as six segments of 14.92 um, 659
+       kohm. RR is 25 such segments, which puts the predicted VREF slope
+       between 0.013 and 0.017 mV/K at tt, ss and ff.
+     - `make check-sizing` and tests/test_sizing_check.py hold the
+       predicted branch current against the whole core's operating point
+       at seven corners within 5 % (largest miss 0.34 % at commit
+       b9c142b); trim_error row with issue 4.
    * - 2
      - A Miller capacitor from G to B carries VDD into the core, and PSRR at
        S falls below zero dB.
@@ -195,8 +197,8 @@ project's benches that were not kept, and are fixed.
 ===============================
 
 The psrr, loop, startup and startup_slow benches ran once outside CI
-(`make crossings` at commit b97ba3a) on the extracted netlist of
-tsense_core, at ss with 0 °C and 1.62 V, at ff with
+(`make crossings` at commit b9c142b) on the extracted netlist of
+tsense_core as the tool sized it, at ss with 0 °C and 1.62 V, at ff with
 50 °C and 1.62 V, at tt with 27 °C and 1.98 V, and with resistors and
 capacitors at their high and low corners against ss at 0 °C and ff at 50 °C.
 Each figure met its row, as the table below gives. The corners are in
@@ -210,18 +212,61 @@ signoff/crossings.toml, which `make crossings` runs.
      - Range
      - Worst case
    * - psrr_db
-     - 45.0 to 56.2 dB
-     - ss, 0 °C, 1.62 V
+     - 42.7 to 51.4 dB
+     - ss, 0 °C, high resistors and capacitors
    * - phase_margin_deg
-     - 66.1 to 70.3°
+     - 68.2 to 70.3°
      - ff, 50 °C, low resistors and capacitors
    * - gain_margin_db
-     - 17.1 to 20.0 dB
+     - 18.2 to 21.2 dB
      - ff, 50 °C, low resistors and capacitors
    * - settle_us
-     - 48.1 to 86.7 us
+     - 51.0 to 91.1 us
      - ss, 0 °C, 1.62 V
    * - startup_slow settle_ms
-     - 5.70 to 7.50 ms
+     - 5.71 to 7.42 ms
      - ss, 0 °C, 1.62 V
 
+5 The central cell sized by the tool
+====================================
+
+From commit b9c142b the sizing tool writes sizing/tsense_core.toml from the
+lookup tables. It kept most hand sizes and changed the devices in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 30
+
+   * - Device
+     - Hand size
+     - Tool's size
+     - Reason
+   * - RP
+     - 6 x 15 um
+     - 6 x 14.92 um
+     - pair solve for 100 nA at tt, 27 °C
+   * - RR
+     - 24 x 15.4 um, tap 2
+     - 25 x 14.92 um, tap 2
+     - whole segments of RP's length for the flattest VREF
+   * - M0
+     - 12 x 2/16, 608 nA
+     - 10 x 2/16, 498 nA
+     - the plan's 0.5 uA tail at the gate voltage of G
+   * - M1, M2
+     - 1 x 20/0.5
+     - 2 x 14/0.5
+     - highest gm/ID within 48 fF of gate, on a tabled finger
+
+The tool's sizes lowered the worst psrr_10k at the binding corners from 48.7
+to 45.5 dB and raised the worst phase margin from 67.6 to 68.6°, in the CI
+run of commit b9c142b against the first layout's run at commit b97ba3a.
+
+Two findings came from the tables. The kit's pfet models carry 6.7 times
+the current per um on a 1 um finger as on a 14 um finger at the same gate
+voltage, so the tables are kept per finger width and the tool draws only
+tabled fingers. The pair's inversion coefficient at ff and 50 °C comes out
+at 0.138 against the plan's 0.1, an EKV estimate from gm/ID against its
+weak-inversion plateau. Wider units need an nfet table of that finger and a
+larger ratio array, so the figure stands in signoff/pending.

@@ -141,3 +141,36 @@ def test_missing_or_garbled_resistor_table_fails(tmp_path):
     shutil.copy(TABLES / resistor.FILE, tmp_path / resistor.FILE)
     with pytest.raises(resistor.ResistorError, match="no entry"):
         resistor.load(tmp_path, "tt", 85)
+
+
+# ---------------------------------------------------------------------------
+# Sweep output
+# ---------------------------------------------------------------------------
+
+
+def sweep_file(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" v-sweep " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_sweep_columns_are_read_by_name(tmp_path):
+    path = tmp_path / "out.txt"
+    sweep_file(path, ["a", "b"], [[0.025 * step, step, -step] for step in range(len(sweep.VGS))])
+    columns = sweep.read_columns(path, ["a", "b"])
+    assert columns.shape == (len(sweep.VGS), 2) and columns[3, 1] == -3
+
+
+def test_sweep_file_with_other_columns_fails(tmp_path):
+    path = tmp_path / "out.txt"
+    sweep_file(path, ["b", "a"], [[0.025 * step, step, -step] for step in range(len(sweep.VGS))])
+    with pytest.raises(RuntimeError, match="columns do not match"):
+        sweep.read_columns(path, ["a", "b"])
+
+
+def test_short_sweep_file_fails(tmp_path):
+    path = tmp_path / "out.txt"
+    sweep_file(path, ["a", "b"], [[0.025 * step, step, -step] for step in range(10)])
+    with pytest.raises(RuntimeError, match="rows"):
+        sweep.read_columns(path, ["a", "b"])

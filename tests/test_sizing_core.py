@@ -6,6 +6,7 @@ import math
 import shutil
 import tomllib
 
+import numpy as np
 import pytest
 
 from conftest import SIZING, TABLES
@@ -210,3 +211,39 @@ def test_command_line_sizes_one_device(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(printed["fingers"]) == 1 and float(printed["finger_um"]) == 14
     assert sizing_command([str(TABLES), "nokit", "--l", "5", "--vds", "0.45", "--id", "100n", "--gm-id", "24"]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Curve searches
+# ---------------------------------------------------------------------------
+
+
+def test_crossing_takes_the_highest_gate_voltage():
+    vgs = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
+    rising_then_falling = np.array([10.0, 30.0, 20.0, 25.0, 10.0])
+    assert C.crossing(vgs, rising_then_falling, 20.0, "gm/ID") == pytest.approx(0.3 + 0.1 / 3)
+    assert C.crossing(vgs, rising_then_falling[::-1], 20.0, "gm/ID") == pytest.approx(0.35)
+    with pytest.raises(C.SizingError, match="outside the tables"):
+        C.crossing(vgs, rising_then_falling, 31.0, "gm/ID")
+
+
+class Curves:
+    def __init__(self, ratio):
+        self.vgs = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
+        self.ratio = np.array(ratio)
+
+    def curves(self, length, vds, vsb):
+        return {"gm": self.ratio * 1e-9, "id": np.full(self.ratio.size, 1e-9)}
+
+
+class Tables:
+    def __init__(self, ratio):
+        self.one = Curves(ratio)
+
+    def table(self, kind, finger, process, temp):
+        return self.one
+
+
+def test_plateau_is_the_greatest_gm_id_above_a_tenth_of_a_volt():
+    assert C.weak_inversion_peak(Tables([40.0, 25.0, 27.0, 20.0, 10.0]), "nfet", 5, 14, "tt", 27, 0.4) == 27.0
+    assert C.weak_inversion_peak(Tables([40.0, 30.0, 25.0, 27.0, 10.0]), "nfet", 5, 14, "tt", 27, 0.4) == 27.0

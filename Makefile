@@ -13,7 +13,7 @@ PACKAGES    := klayout numpy pytest
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables sizing check-sizing netlist layout signoff crossings test clean
+.PHONY: all venv tables tables-check sizing check-sizing netlist layout signoff crossings test clean
 
 all: signoff
 
@@ -34,6 +34,10 @@ $(VENV)/.installed:
 
 tables: | venv
 	$(PYTHON) -m hoatzin.lut.sweep $(TABLES)
+
+tables-check: | venv
+	$(PYTHON) -m hoatzin.lut.sweep build/lut
+	$(PYTHON) -m hoatzin.lut.compare build/lut $(TABLES)
 
 sizing: | venv
 	$(PYTHON) -m hoatzin.sizing.tsense_core $(TABLES) $(SIZING)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import MODELS, TABLES
-from hoatzin.lut import resistor, sweep
+from hoatzin.lut import compare, resistor, sweep
 from hoatzin.lut import table as T
 
 
@@ -174,3 +174,57 @@ def test_short_sweep_file_fails(tmp_path):
     sweep_file(path, ["a", "b"], [[0.025 * step, step, -step] for step in range(10)])
     with pytest.raises(RuntimeError, match="rows"):
         sweep.read_columns(path, ["a", "b"])
+
+
+# ---------------------------------------------------------------------------
+# Comparison of two table folders
+# ---------------------------------------------------------------------------
+
+
+def two_folders(tmp_path, names):
+    fresh, kept = tmp_path / "fresh", tmp_path / "kept"
+    for folder in (fresh, kept):
+        folder.mkdir()
+        shutil.copy(TABLES / resistor.FILE, folder / resistor.FILE)
+        for name in names:
+            shutil.copy(TABLES / name, folder / name)
+    return fresh, kept
+
+
+def scaled(path, factor):
+    with np.load(path) as archive:
+        fields = {key: archive[key] for key in archive.files}
+    fields["data"] = fields["data"] * np.float32(factor)
+    np.savez_compressed(path, **fields)
+
+
+def test_equal_folders_compare_clean(tmp_path):
+    fresh, kept = two_folders(tmp_path, ["nfet_w1_tt_27c.npz"])
+    assert compare.differences(fresh, kept) == []
+
+
+@pytest.mark.parametrize("folder", ["fresh", "kept"])
+def test_values_just_past_the_tolerance_differ(tmp_path, folder):
+    fresh, kept = two_folders(tmp_path, ["nfet_w1_tt_27c.npz"])
+    target = fresh if folder == "fresh" else kept
+    scaled(target / "nfet_w1_tt_27c.npz", 1 + 0.99 * compare.TOLERANCE)
+    assert compare.differences(fresh, kept) == []
+    scaled(target / "nfet_w1_tt_27c.npz", (1 + 1.01 * compare.TOLERANCE) / (1 + 0.99 * compare.TOLERANCE))
+    assert len(compare.differences(fresh, kept)) == 1
+
+
+@pytest.mark.parametrize("folder", ["fresh", "kept"])
+def test_table_missing_on_either_side_differs(tmp_path, folder):
+    fresh, kept = two_folders(tmp_path, ["nfet_w1_tt_27c.npz", "pfet_w1_tt_27c.npz"])
+    ((fresh if folder == "fresh" else kept) / "pfet_w1_tt_27c.npz").unlink()
+    assert any("no such table" in line for line in compare.differences(fresh, kept))
+
+
+def test_garbled_table_or_empty_folders_differ(tmp_path):
+    fresh, kept = two_folders(tmp_path, ["nfet_w1_tt_27c.npz"])
+    (fresh / "nfet_w1_tt_27c.npz").write_bytes(b"garbled")
+    assert any("unreadable" in line for line in compare.differences(fresh, kept))
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert compare.differences(empty, empty) == [f"no tables in {empty} or {empty}"]
+    assert compare.main([str(empty), str(empty)]) == 1

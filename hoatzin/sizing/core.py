@@ -11,7 +11,7 @@ import numpy as np
 from hoatzin.lut.table import TableError
 
 TARGETS  = ("gm", "id", "gm_id", "gm_gds")
-ROUNDING = 0.15
+ROUNDING = 0.15          # width error a finger count may leave
 
 
 class SizingError(ValueError):

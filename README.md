@@ -49,7 +49,7 @@ DRC, LVS and extraction pass. In that run the signoff step took 186 s and pytest
 
 Each file holds one device, one finger width, one process and one temperature, with ID/W, gm/W, gds/W, gmb/W, Cgg/W, Cgd/W, VTH and VDSAT, and a header that names its generator and command. The kit's models are binned in width, and at the same gate voltage a 1 um pfet finger carries 6.7 times the current per um of a 14 um one (L = 8 um, VSG = 0.7 V, VSD = 0.6 V, tt, 27 °C). The tables therefore come at finger widths of 1, 2 and 14 um for both devices, and the tool builds every device from fingers of a tabled width. The values keep 12 bits of mantissa, so the 54 files take 23 MB. The same command writes xhigh_po_0p35.toml, the ohms per um of sky130_fd_pr__res_xhigh_po_0p35 from ngspice operating points at 10 and 50 um, 7,376 ohm per um at tt and 27 °C.
 
-`make tables` took 50 s of wall time and 297 s of processor time on eight cores, one ngspice run a worker and one thread a run, at commit b9c142b. pytest sweeps the tt, 27 °C tables again and holds them to the committed ones within 0.1 %.
+`make tables` took 50 s of wall time and 297 s of processor time on eight cores, one ngspice run a worker and one thread a run, at commit b9c142b. CI sweeps every table again with `make tables-check` and holds each stored value to the committed one within 0.1 %.
 
 ### 3.2 Sizing
 
@@ -68,13 +68,14 @@ Two commands do all the set-up on a fresh machine. The first builds the central 
     make signoff
     make test
 
-Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make test`, runs `signoff run signoff/tsense.toml` and prints signoff/pending.
+Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml` and prints signoff/pending.
 
 The targets are listed in the table below.
 
 | Target | Result |
 |---|---|
 | `make tables` | the lookup tables in tests/cases/lut |
+| `make tables-check` | the tables swept again into build/lut and held to the committed ones |
 | `make sizing` | sizing/tsense_core.toml from the tables |
 | `make check-sizing` | the sizing file's predictions against ngspice |
 | `make netlist` | build/netlist/tsense_core.spice from sizing/tsense_core.toml |

@@ -2,7 +2,6 @@
 # conftest.py   Shared paths and simulator guards for the tests
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import shutil
 import subprocess
@@ -14,11 +13,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from hoatzin.lut.table import model_library  # noqa: E402
+
 SIZING = ROOT / "sizing" / "tsense_core.toml"
 CASES  = ROOT / "tests" / "cases"
 TABLES = CASES / "lut"
 FAULTS = ROOT / "tests" / "faults"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+MODELS = model_library()
 
 
 @pytest.fixture

@@ -2,13 +2,12 @@
 # test_lut.py   Lookup tables: reader, interpolation and a fresh sweep
 # ---------------------------------------------------------------------------
 
-import os
 import shutil
 
 import numpy as np
 import pytest
 
-from conftest import MODELS, TABLES
+from conftest import TABLES
 from hoatzin.lut import compare, resistor, sweep
 from hoatzin.lut import table as T
 

@@ -73,6 +73,14 @@ def write(path, models, processes, temps, command, jobs=1):
 # ---------------------------------------------------------------------------
 
 
+def segment_ohms(values, length):
+    return values["ohm_per_um"] * length + values["ohm_offset"]
+
+
+def segment_length(values, ohms):
+    return (ohms - values["ohm_offset"]) / values["ohm_per_um"]
+
+
 def load(folder, process, temp):
     path = Path(folder) / FILE
     if not path.is_file():

@@ -173,7 +173,7 @@ def main(argv=None):
     parser.add_argument("--temps", nargs="+", type=int, default=list(TEMPS))
     arguments = parser.parse_args(argv)
 
-    models = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models = T.model_library()
     if not models.is_file():
         print(f"sweep: no model library at {models}", file=sys.stderr)
         return 1

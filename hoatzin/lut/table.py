@@ -31,6 +31,11 @@ class TableError(ValueError):
     pass
 
 
+def model_library():
+    """The combined sky130A model library under PDK_ROOT."""
+    return Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
 def tag(value):
     return f"{value:g}".replace(".", "p")
 
@@ -69,14 +74,12 @@ def load(path):
         raise TableError(f"{path}: no such table")
     try:
         with np.load(path, allow_pickle=False) as archive:
-            missing = [key for key in KEYS if key not in archive.files]
-            if missing:
-                raise TableError(f"{path}: not a gm/ID table, missing {', '.join(missing)}")
-            fields = {key: archive[key] for key in KEYS}
+            fields = {key: archive[key] for key in KEYS if key in archive.files}
     except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
-        if isinstance(error, TableError):
-            raise
         raise TableError(f"{path}: unreadable table ({error})") from None
+    missing = [key for key in KEYS if key not in fields]
+    if missing:
+        raise TableError(f"{path}: not a gm/ID table, missing {', '.join(missing)}")
     return Table(path, fields)
 
 

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -12,7 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from hoatzin.lut.table import MODELS
+from hoatzin.lut.table import MODELS, model_library
 from hoatzin.netlist import tsense_core as writer
 
 # relative tolerances; a doubled ID or a table of the other device type
@@ -34,7 +33,7 @@ class CheckError(ValueError):
 
 
 def library_path():
-    path = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = model_library()
     if not path.is_file():
         raise CheckError(f"no model library at {path}")
     return path

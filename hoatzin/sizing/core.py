@@ -123,6 +123,16 @@ def density_gate(vgs, curves, density):
 # ---------------------------------------------------------------------------
 
 
+def scaled(kind, length, finger, fingers, process, temp, vds, vsb, point, values, ideal):
+    """A point of the tables, per um quantities scaled to the drawn width."""
+    width = finger * fingers
+    return Sized(kind=kind, length=length, finger=finger, fingers=fingers, process=process, temp=temp,
+                 vds=vds, vsb=vsb, vgs=point, vth=values["vth"], vdsat=values["vdsat"],
+                 id=values["id"] * width, gm=values["gm"] * width, gds=values["gds"] * width,
+                 gmb=values["gmb"] * width, cgg=values["cgg"] * width, cgd=values["cgd"] * width,
+                 ideal_w=ideal)
+
+
 def targets_of(given):
     named = {key: value for key, value in given.items() if value is not None}
     unknown = sorted(set(named) - set(TARGETS))
@@ -194,12 +204,7 @@ def size(library, kind, length, process, temp, vds, vsb=0.0, finger=None, max_fi
     except TableError as error:
         raise SizingError(str(error)) from None
 
-    width = fingers * finger
-    return Sized(kind=kind, length=length, finger=finger, fingers=fingers, process=process, temp=temp,
-                 vds=vds, vsb=vsb, vgs=point, vth=values["vth"], vdsat=values["vdsat"],
-                 id=values["id"] * width, gm=values["gm"] * width, gds=values["gds"] * width,
-                 gmb=values["gmb"] * width, cgg=values["cgg"] * width, cgd=values["cgd"] * width,
-                 ideal_w=ideal)
+    return scaled(kind, length, finger, fingers, process, temp, vds, vsb, point, values, ideal)
 
 
 def operate(library, kind, length, finger, fingers, process, temp, vds, vsb=0.0, current=None, vgs=None):
@@ -216,11 +221,7 @@ def operate(library, kind, length, finger, fingers, process, temp, vds, vsb=0.0,
     if not table.vgs[0] <= point <= table.vgs[-1]:
         raise SizingError(f"VGS = {point:.4g} V lies outside the tables")
     values = at(table.vgs, curves, point)
-    return Sized(kind=kind, length=length, finger=finger, fingers=fingers, process=process, temp=temp,
-                 vds=vds, vsb=vsb, vgs=point, vth=values["vth"], vdsat=values["vdsat"],
-                 id=values["id"] * width, gm=values["gm"] * width, gds=values["gds"] * width,
-                 gmb=values["gmb"] * width, cgg=values["cgg"] * width, cgd=values["cgd"] * width,
-                 ideal_w=width)
+    return scaled(kind, length, finger, fingers, process, temp, vds, vsb, point, values, width)
 
 
 def weak_inversion_peak(library, kind, length, finger, process, temp, vds, vsb=0.0):

@@ -4,6 +4,7 @@
 
 import math
 
+from hoatzin.lut.resistor import segment_length, segment_ohms
 from hoatzin.sizing.core import SizingError, operate, root
 
 DIODE_ROUNDS = 4
@@ -49,7 +50,7 @@ def solve_rp(library, resistors, process, temp, current, finger, length, ratio, 
     the segment length, RP in ohms, and V(S)."""
     source, _ = source_voltage(library, process, temp, current, finger, length, ratio)
     values = resistors[(process, temp)]
-    piece = round((source / current / segments - values["ohm_offset"]) / values["ohm_per_um"], 2)
+    piece = round(segment_length(values, source / current / segments), 2)
     if piece <= 0:
         raise SizingError(f"RP of {source / current:.4g} ohm is too short for {segments} segments")
-    return piece, segments * (values["ohm_per_um"] * piece + values["ohm_offset"]), source
+    return piece, segments * segment_ohms(values, piece), source

@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 from hoatzin.lut import resistor
+from hoatzin.lut.resistor import segment_ohms
 from hoatzin.lut.table import Library, TableError
 from hoatzin.sizing import pair
 from hoatzin.sizing.core import SizingError, at, inversion_coefficient, operate, size, weak_inversion_peak
@@ -92,10 +93,6 @@ SECTIONS = {
 
 def mos(point):
     return {"kind": point.kind, "w": point.finger, "l": point.length, "units": point.fingers}
-
-
-def segment_ohms(values, length):
-    return values["ohm_per_um"] * length + values["ohm_offset"]
 
 
 def diode_gm_id(library, spec, current):

@@ -253,7 +253,8 @@ below.
    * - M0
      - 12 x 2/16, 608 nA
      - 10 x 2/16, 498 nA
-     - the plan's 0.5 uA tail at the gate voltage of G
+     - the 0.5 uA tail of the architecture's Section 3, at the gate
+       voltage of G
    * - M1, M2
      - 1 x 20/0.5
      - 2 x 14/0.5
@@ -267,6 +268,7 @@ Two findings came from the tables. The kit's pfet models carry 6.7 times
 the current per um on a 1 um finger as on a 14 um finger at the same gate
 voltage, so the tables are kept per finger width and the tool draws only
 tabled fingers. The pair's inversion coefficient at ff and 50 °C comes out
-at 0.138 against the plan's 0.1, an EKV estimate from gm/ID against its
-weak-inversion plateau. Wider units need an nfet table of that finger and a
-larger ratio array, so the figure stands in signoff/pending.
+at 0.138 (`make sizing` at commit b9c142b) against the specification's
+0.1, an EKV estimate from gm/ID against its weak-inversion plateau.
+Wider units need an nfet table of that finger and a larger ratio array, so
+the figure stands in signoff/pending.

@@ -36,7 +36,7 @@ TEMPS        = (0, 27, 50)
 PAIR_CGG_MAX = 48e-15
 PAIR_FINGERS = 8
 
-# drain voltages of the plan at 1.8 V, tt, 27 C
+# design drain voltages at 1.8 V, tt, 27 C
 VDS = {
     "mirror":  0.16,
     "cascode": 1.1,
@@ -315,7 +315,7 @@ def main(argv=None):
     elapsed = time.perf_counter() - start
     if summary["pair_ic_ff_50c"] > PAIR_IC_MAX:
         print(f"tsense_core: note: the pair's inversion coefficient at ff, 50 C is {summary['pair_ic_ff_50c']:.3f}, "
-              f"above the plan's {PAIR_IC_MAX:g}", file=sys.stderr)
+              f"above the specification's {PAIR_IC_MAX:g}", file=sys.stderr)
     print(f"tsense_core: wrote {arguments.out} in {elapsed:.3f} s; "
           f"I = {summary['current_na']:.2f} nA, RR/RP = {summary['rr_over_rp']:.4g}, "
           f"pair IC at ff, 50 C = {summary['pair_ic_ff_50c']:.3f}")

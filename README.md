@@ -47,19 +47,19 @@ DRC, LVS and extraction pass. In that run the signoff step took 186 s and pytest
 | VSB | 0, 0.05, 0.1, 0.2 and 0.4 V |
 | process and temperature | tt, ss and ff at 0, 27 and 50 °C |
 
-Each file holds one device, one finger width, one process and one temperature, with ID/W, gm/W, gds/W, gmb/W, Cgg/W, Cgd/W, VTH and VDSAT, and a header that names its generator and command. The kit's models are binned in width, and at the same gate voltage a 1 um pfet finger carries 6.7 times the current per um of a 14 um one (L = 8 um, VSG = 0.7 V, VSD = 0.6 V, tt, 27 °C). The tables therefore come at finger widths of 1, 2 and 14 um for both devices, and the tool builds every device from fingers of a tabled width. The values keep 12 bits of mantissa, so the 54 files take 23 MB. The same command writes xhigh_po_0p35.toml, the ohms per um of sky130_fd_pr__res_xhigh_po_0p35 from ngspice operating points at 10 and 50 um, 7,376 ohm per um at tt and 27 °C.
+Each file holds one device, one finger width, one process and one temperature, with ID/W, gm/W, gds/W, gmb/W, Cgg/W, Cgd/W, VTH and VDSAT, and a header that names its generator and command. The kit's models are binned in width, and at the same gate voltage a 1 um pfet finger carries 6.7 times the current per um of a 14 um one (L = 8 um, VSG = 0.7 V, VSD = 0.6 V, tt, 27 °C, in the tables of commit b9c142b). The tables therefore come at finger widths of 1, 2 and 14 um for both devices, and the tool builds every device from fingers of a tabled width. The values keep 12 bits of mantissa, so the 54 files take 23 MB. The same command writes xhigh_po_0p35.toml, the ohms per um of sky130_fd_pr__res_xhigh_po_0p35 from ngspice operating points at 10 and 50 um, 7,376 ohm per um at tt and 27 °C in the tables of commit b9c142b.
 
-`make tables` took 50 s of wall time and 297 s of processor time on eight cores, one ngspice run a worker and one thread a run, at commit b9c142b. CI sweeps every table again with `make tables-check` and holds each stored value to the committed one within 0.1 %.
+`make tables` took 50 s of wall time and 297 s of processor time on eight cores, one ngspice run a worker and one thread a run, in a work tree holding the code of commit b9c142b. CI sweeps every table again with `make tables-check` and holds each stored value to the committed one within 0.1 %.
 
 ### 3.2 Sizing
 
 `python -m hoatzin.sizing TABLES KIND --l L --vds V` with two of `--gm`, `--id`, `--gm-id` and `--gm-gds` returns the width, the finger count and the predicted VGS, VDSAT, gm, gds and Cgg, interpolating in L, VDS and VSB. `--finger` picks a tabled finger width and `--max-finger` bounds it. A target outside the tables, an unknown device, or a missing or garbled table stops it with an error and no output.
 
-`make sizing` writes sizing/tsense_core.toml from the tables. It solves the ratio pair for 100 nA at tt and 27 °C and takes RP as six segments from the resistor table. It sizes the mirrors, cascodes, OTA and diodes from gm/ID targets, chooses RR as whole segments of RP's length for the flattest VREF at tt, ss and ff, and keeps the bias stack, start-up chain and capacitors as set values. `--tail 2.5e-07` gives the 0.25 uA OTA tail. The file carries the predicted operating point of every sized device and, in [core], the branch current and VREF at nine corners. Sizing the whole core took 0.44 to 0.50 s in the runs at commit b9c142b, table loading included.
+`make sizing` writes sizing/tsense_core.toml from the tables. It solves the ratio pair for 100 nA at tt and 27 °C and takes RP as six segments from the resistor table. It sizes the mirrors, cascodes, OTA and diodes from gm/ID targets, chooses RR as whole segments of RP's length for the flattest VREF at tt, ss and ff, and keeps the bias stack, start-up chain and capacitors as set values. `--tail 2.5e-07` gives the 0.25 uA OTA tail. The file carries the predicted operating point of every sized device and, in [core], the branch current and VREF at nine corners. Sizing the whole core took 0.44 to 0.50 s, table loading included, in the `make sizing` runs of a work tree holding the code of commit b9c142b.
 
-`make check-sizing` holds the predictions against ngspice. It biases each sized device at its predicted point and compares ID and gm within 5 % and gm/ID within 3 %. It then simulates the whole core at seven corners and compares the branch current within 5 %, VREF within 1 % and the VREF slope within 0.05 mV/K. At commit b9c142b the largest misses were 1.0 % on gm (MP1), 0.34 % on the branch current (ff, 0 °C) and 0.002 mV/K on the slope. pytest plants a table of the other device type and a doubled ID in copies of the tool, and the check fails on both.
+`make check-sizing` holds the predictions against ngspice. It biases each sized device at its predicted point and compares ID and gm within 5 % and gm/ID within 3 %. It then simulates the whole core at seven corners and compares the branch current within 5 %, VREF within 1 % and the VREF slope within 0.05 mV/K. In `make check-sizing` at commit b9c142b the largest misses were 1.0 % on gm (MP1), 0.34 % on the branch current (ff, 0 °C) and 0.002 mV/K on the slope. pytest plants a table of the other device type and a doubled ID in copies of the tool, and the check fails on both.
 
-The pair's inversion coefficient at ff and 50 °C is 0.138 by the tables, above the plan's 0.1. It stays as a row in signoff/pending.
+In `make sizing` at commit b9c142b the pair's inversion coefficient at ff and 50 °C came out at 0.138, above the specification's 0.1 (architecture of the tool and of the temperature sensor, Section 2.1). It stays as a row in signoff/pending.
 
 ## 4 Set-up and use
 

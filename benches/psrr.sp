@@ -16,6 +16,11 @@ iinject 0 vref dc 0 ac 0
 .control
 set num_threads=1
 
+* The direct Newton try at the operating point fails on every corner and can
+* overflow an xhigh_po body on the way, which ngspice reports as an error;
+* gmin stepping then converges, so the deck starts there.
+option noopiter
+
 op
 let supply = v(vdd)
 let across = v(vref) - v(xdut.rb)

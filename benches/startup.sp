@@ -11,6 +11,11 @@ xfast fast 0 fast_vref fast_varm fast_g fast_vcp tsense_core
 .control
 set num_threads=1
 
+* The direct Newton try at the operating point fails on every corner and can
+* overflow an xhigh_po body on the way, which ngspice reports as an error;
+* gmin stepping then converges, so the deck starts there.
+option noopiter
+
 op
 let running = v(xfast.s)
 

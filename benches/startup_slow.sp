@@ -12,6 +12,11 @@ xslow slow 0 slow_vref slow_varm slow_g slow_vcp tsense_core
 .control
 set num_threads=1
 
+* The direct Newton try at the operating point fails on every corner and can
+* overflow an xhigh_po body on the way, which ngspice reports as an error;
+* gmin stepping then converges, so the deck starts there.
+option noopiter
+
 op
 let running = v(xslow.s)
 

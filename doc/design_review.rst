@@ -192,6 +192,15 @@ project's benches that were not kept, and are fixed.
    * - With 50 us steps the slow start-up run diverged on the extracted
        netlist at ss and 0 °C.
      - The slow ramp runs in its own bench with 10 us steps.
+   * - The operating point's direct Newton try fails at every corner, and
+       in two signoff runs of the psrr bench at tt and 50 °C (one in the
+       work tree, one in the CI run of commit 51c4590) it overflowed an
+       xhigh_po body first. ngspice printed an error, so the run gave no
+       value, though gmin stepping then converged. About twenty reruns of
+       the same deck did not repeat it.
+     - The psrr, startup and startup_slow decks set option noopiter and
+       start at gmin stepping. `signoff sim` of the three benches gave the
+       same psrr figures to the last digit.
 
 4 Crossings of the central cell
 ===============================

@@ -6,14 +6,16 @@ PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 SIZING      := sizing/tsense_core.toml
+SIZING_TOP  := sizing/tsense.toml
 TABLES      := tests/cases/lut
 NETLIST     := build/netlist/tsense_core.spice
+NETLIST_TOP := build/netlist/tsense.spice
 GDS         := build/gds/tsense_core.gds
 PACKAGES    := klayout numpy pytest
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables tables-check sizing check-sizing netlist layout signoff crossings test clean
+.PHONY: all venv tables tables-check sizing check-sizing check-slope netlist layout signoff crossings powerup readings test clean
 
 all: signoff
 
@@ -41,18 +43,26 @@ tables-check: | venv
 
 sizing: | venv
 	$(PYTHON) -m hoatzin.sizing.tsense_core $(TABLES) $(SIZING)
+	$(PYTHON) -m hoatzin.sizing.tsense $(SIZING) $(TABLES) $(SIZING_TOP)
 
 check-sizing: | venv
 	$(PYTHON) -m hoatzin.sizing.check $(SIZING)
+
+# reads the period bench of the last sign-off run
+check-slope: | venv
+	$(PYTHON) -m hoatzin.sizing.slope $(SIZING_TOP) build/signoff/tsense/spec/period/tt_0c/run.log
 
 # ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
 
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(NETLIST_TOP)
 
 $(NETLIST): $(SIZING) hoatzin/netlist/tsense_core.py | venv
 	$(PYTHON) -m hoatzin.netlist.tsense_core $(SIZING) $@
+
+$(NETLIST_TOP): $(SIZING) $(SIZING_TOP) hoatzin/netlist/tsense.py hoatzin/netlist/tsense_core.py | venv
+	$(PYTHON) -m hoatzin.netlist.tsense $(SIZING) $(SIZING_TOP) $@
 
 layout: $(GDS)
 
@@ -63,8 +73,14 @@ $(GDS): $(SIZING) $(wildcard hoatzin/layout/*.py) hoatzin/netlist/tsense_core.py
 # Sign-off and tests
 # ---------------------------------------------------------------------------
 
-signoff: $(NETLIST) $(GDS)
+signoff: $(NETLIST) $(NETLIST_TOP) $(GDS)
 	signoff run signoff/tsense.toml
+
+powerup: $(NETLIST_TOP)
+	signoff sim signoff/powerup.toml powerup --schematic
+
+readings: $(NETLIST_TOP) | venv
+	$(PYTHON) benches/readings.py $(NETLIST_TOP) runs/readings.toml
 
 crossings: $(NETLIST) $(GDS)
 	for bench in psrr loop startup startup_slow; do signoff sim signoff/crossings.toml $$bench || exit 1; done

@@ -59,14 +59,20 @@ the test or run that covers it, or the issue still to cover it.
    * - 5
      - A 10/0.5 reset switch holds 42 fC/V and breaks the line row.
      - high
-     - Switch of about 0.84/0.42 with a half-size dummy.
-     - Not built; the ramp stands in signoff/pending.
+     - The tool keeps the switch at 0.84/0.42 with a 0.42/0.42 dummy on the
+       inverted pulse. MSA and MSB steer the charging current to ground
+       during the reset, so no current flows through the switch and the
+       reset leaves no I R step on CR.
+     - reset_residue_low and reset_residue_high rows on the schematic;
+       line_sensitivity row with the line bench, which is not built.
    * - 6
      - CI cannot finish within 60 minutes with five ramps a reading.
      - high
-     - One period from the operating point, all temperatures in one ngspice session,
-       budget written as runs times seconds over two cores.
-     - Not built beyond the central cell; .ci/run fails when the signoff
+     - One period from the operating point, all temperatures in one ngspice
+       session, one ramp from EN release a reading. Finding 13 of the
+       second review replaces the budget.
+     - Seconds per reading in runs/readings.toml; the budget test and the
+       two-core sum are not built. .ci/run still fails when the signoff
        step passes 2400 s.
    * - 7
      - PSRR read at S flatters the period, since the core attenuates the
@@ -87,7 +93,8 @@ the test or run that covers it, or the issue still to cover it.
        at a 10 ns strobe.
      - low
      - Carried in the line budget.
-     - Not built; the strobe stands in signoff/pending.
+     - The strobe is built; the strobe_frequency stretch row prints its
+       frequency. The line bench is not built.
    * - 10
      - The area table is an estimate, not a floorplan.
      - low
@@ -146,9 +153,12 @@ built.
        the core.
    * - 5
      - With EN tied high, the SR latch can power up set and stop OUT.
-     - not built
-     - A set latch must time out and clear itself. The rule and its
-       start-up case stand in the logic row of signoff/pending.
+     - fixed
+     - A delay started by the latch's own output clears it, whatever set
+       it. The powerup_periods row powers the block up with the latch set
+       and the StrongARM holding "above". tests/test_powerup_faults.py
+       removes the clearing path in a copy, and the block then never opens
+       the reset switch again.
    * - 6
      - The VREF decoupling capacitor bypasses RR, so the voltage across RR
        understates the mirror's ripple.
@@ -257,8 +267,10 @@ below.
      - pair solve for 100 nA at tt, 27 °C
    * - RR
      - 24 x 15.4 um, tap 2
-     - 25 x 14.92 um, tap 2
-     - whole segments of RP's length for the flattest VREF
+     - 25 x 14.92 um, tap 1
+     - whole segments of RP's length for the flattest VREF; VARM one
+       segment (11 mV, 1.5 %) below VREF, which halves the strobe window
+       against the architecture's 3 %
    * - M0
      - 12 x 2/16, 608 nA
      - 10 x 2/16, 498 nA
@@ -281,3 +293,96 @@ at 0.138 (`make sizing` at commit b9c142b) against the specification's
 0.1, an EKV estimate from gm/ID against its weak-inversion plateau.
 Wider units need an nfet table of that finger and a larger ratio array, so
 the figure stands in signoff/pending.
+
+6 Review of the changed sections
+================================
+
+The second review of the architecture, after the central cell, raised the
+findings below on the parts that the whole sensor adds. The table names the
+rows that now cover them on the schematic of tsense.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 28
+
+   * - Finding
+     - Fix in the design
+     - Covered by
+   * - The reset is too short for the small switch: 2 kohm on 3 pF, and a
+       30 ns reset leaves 5 to 10 mV on CR that follows VDD.
+     - The reset lasts as long as CD takes to charge from a PTAT copy to the
+       detector's threshold, which does not follow VDD. The tool sizes CD
+       for 1.5 times twelve switch time constants at ss, 0 °C and 1.62 V,
+       150 ns against the 99.5 ns that twelve time constants take. During
+       the reset the charging current goes to ground through MSB.
+     - reset_residue_low and reset_residue_high rows at ss, 0 °C and ff,
+       50 °C; line_sensitivity row, whose bench is not built.
+   * - The block can lock into a fast self-reset loop when the ring stops
+       with the StrongARM holding "above".
+     - The ring's stopped state holds its clock low, which resets the
+       StrongARM. The SR latch clears from a delay on its own output, and
+       CD empties only once QB is high.
+     - powerup_periods row at six corners, one forced start in CI and
+       eight in `make powerup`. tests/test_powerup_faults.py takes the
+       clock from the fourth stage in a copy. S then stays high, QB low and
+       DR high, so the latch can never set again.
+   * - The budget was set against the wrong time.
+     - The seconds of a reading are measured on the schematic and kept in
+       runs/readings.toml with the run that made them.
+     - The budget test is not built and stands in signoff/pending.
+   * - Case 5 of Section 2, the latch powering up set with EN tied high.
+     - As for the lock-up above.
+     - powerup_periods row; the CI start powers up with the latch set.
+
+7 Findings while building the sensor
+====================================
+
+The cases below came up in ngspice runs of the schematic that were not kept,
+before the parts took their present form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36
+
+   * - Case
+     - Fix
+   * - With ngspice's default charge tolerance of 1e-14 C, transients with
+       steps of 2 to 200 ns set the SR latch with S low, or damped the ring
+       so that it never started. The period came out up to 1.5 us short.
+       Tighter tolerances and steps of at most 0.25 ns each moved the fault
+       but did not remove it.
+     - Every deck of the whole sensor sets method=gear, trtol=1 and
+       chgtol=3e-16. Runs with chgtol of 1e-16 and 3e-16 set the latch
+       within 7 ns of each other. One ramp then takes about 29,000 time
+       points, against 2,400 with the default and 20 ns steps.
+   * - Both StrongARM outputs rise together before one falls back, and a
+       buffer on the "above" output alone passed that to the latch as a
+       short set.
+     - S is the NOR of the inverted "above" output and the "below" output,
+       so it rises only once "below" has fallen.
+   * - A ring starved on its pull-downs alone swung only between 0.75 and
+       1.8 V, and its clock buffer never switched.
+     - Every stage is starved on both sides, from the bias pair NB and PB.
+   * - With a 50 nA charging current still flowing through the switch, the
+       reset left I times R on CR, about 0.1 mV at tt.
+     - MSA and MSB steer the current to ground during the reset.
+   * - The arming comparator with 50 nA in its first stage took 0.62 us at
+       10 mV/us of ramp.
+     - The first stage carries 100 nA, and its loads are 0.5/1 nfets, 0.27
+       us at tt in the comparator bench.
+   * - With CD emptied by QN, DR fell as soon as Q did, before QB had
+       risen to hold the latch. At 1.62 V and ss, 0 °C the latch hung at
+       Q = 0.8 V with RESET high after its first decision, so the residue
+       bench found no second opening.
+     - MDS takes its gate from QB, so the delay restarts only once the
+       latch has cleared.
+   * - After a 10 us VDD ramp the core does not settle. In a start at
+       tt and 27 °C whose first reset came 3 us after the ramp, the second
+       period read 12.5 % long. At ff and 0 °C the schematic of
+       tsense_core alone swings at about 660 kHz, S between 48 and 81 mV
+       around its 60.1 mV operating point, with gear and a charge
+       tolerance of 3e-16 C and with trap at 20 ns steps alike. The
+       startup bench's 1 us step and the loop bench's small signals do
+       not see it.
+     - Not fixed. The powerup_periods row and the core's limit cycle stand
+       in signoff/pending.

@@ -27,7 +27,7 @@ PAIR_UNIT    = (14.0, 5.0)  # finger, length: 70 um2 of gate for the pair's mism
 PAIR_IC_MAX  = 0.1          # at ff, 50 C
 RP_SEGMENTS  = 6
 SLOPE_MAX    = 0.1e-3       # V/K of VREF at tt, ss and ff
-ARM_SHARE    = 0.03         # VARM below VREF
+ARM_SHARE    = 0.015        # VARM below VREF
 PROCESSES    = ("tt", "ss", "ff")
 TEMPS        = (0, 27, 50)
 
@@ -286,15 +286,19 @@ def render(devices, predicted, summary, command):
     return "\n".join(rows)
 
 
-def write(tables, out, tail_current=TAILS[0], command=""):
-    devices, predicted, summary = solve(tables, tail_current)
-    text = render(devices, predicted, summary, command)
+def save(text, out):
+    """Write a sizing file whole or not at all."""
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=out.parent, suffix=".toml")
     os.close(handle)
     Path(temporary).write_text(text)
     os.replace(temporary, out)
+
+
+def write(tables, out, tail_current=TAILS[0], command=""):
+    devices, predicted, summary = solve(tables, tail_current)
+    save(render(devices, predicted, summary, command), out)
     return summary
 
 

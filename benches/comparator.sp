@@ -1,0 +1,48 @@
+* comparator: arming comparator delay and offset, strobe frequency
+* ---------------------------------------------------------------------------
+* comparator.sp   Arming comparator and strobe of tsense, driven alone
+* ---------------------------------------------------------------------------
+* The ramp source rises at about the slope of the sensor's own ramp, so the
+* delay is the one that the strobe window sees.  benches/comparator.py runs
+* this body under the whole sensor's netlist, which holds tsense_arm and
+* tsense_strobe.
+
+vsupply vdd  0 dc {vdd}
+xcore   vdd  0 vref varm g vcp tsense_core
+vramp   ramp 0 dc 0 pwl(0 0.66 10u 0.816)
+xarm    vdd  0 g ramp varm arm tsense_arm
+vrun    run  0 dc 0 pwl(0 0 20n 0 21n {vdd} 400n {vdd} 401n 0)
+xstrobe vdd  0 g run 0 clkb tsense_strobe
+
+.control
+set num_threads=1
+option noopiter
+
+op
+let threshold = v(varm)
+let half      = v(vdd)/2
+let low  = threshold - 0.012
+let high = threshold + 0.012
+
+* Every sweep point starts at gmin stepping, which is slow at ss and 0 C,
+* so the sweep spans 12 mV each side in half-mV steps; a trip beyond it
+* leaves the measure failed.
+dc vramp $&low $&high 5e-4
+meas dc trip when v(arm)=op1.half rise=1
+
+* Fine charge tolerance: the default lets a step cross a whole ring stage.
+option method=gear trtol=1 chgtol=3e-16
+tran 0.1n 7u 0 20n
+meas tran crossed when v(ramp)=op1.threshold rise=1
+meas tran fired when v(arm)=op1.half rise=1
+meas tran first when v(clkb)=op1.half fall=3
+meas tran last when v(clkb)=op1.half fall=13
+
+let arm_offset_mv = (dc1.trip - op1.threshold)*1e3
+let arm_delay_us  = (fired - crossed)*1e6
+let strobe_mhz    = 10/(last - first)*1e-6
+let varm_v        = op1.threshold
+print arm_offset_mv arm_delay_us strobe_mhz varm_v
+.endc
+
+.end

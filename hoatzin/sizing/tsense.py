@@ -1,0 +1,328 @@
+# ---------------------------------------------------------------------------
+# tsense.py   Sizing of the ramp, comparators, strobe and logic
+# ---------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+import textwrap
+import time
+import tomllib
+from pathlib import Path
+
+from hoatzin.lut.table import Library, TableError, model_library
+from hoatzin.sizing.core import SizingError, operate
+from hoatzin.sizing.pair import diode
+from hoatzin.sizing.tsense_core import save, table
+
+# ---------------------------------------------------------------------------
+# Targets
+# ---------------------------------------------------------------------------
+
+PERIOD        = 47e-6       # ramp period at tt, 27 C
+CR_UNITS      = 4
+SWITCH        = (0.84, 0.42)
+RESET_TAUS    = 12          # switch time constants in the reset, at ss, 0 C, 1.62 V
+RESET_MARGIN  = 1.5         # delay over that least reset
+LOW_SUPPLY    = 1.62
+STARVE        = 2.0e-6      # ring stage current at tt, 27 C
+TEMPS         = (0, 27, 50)
+
+COPY          = ("pfet", 2.0, 16.0)   # PTAT copies: ramp, delay, detector load
+COPY_VDS      = 0.2
+TAIL          = ("pfet", 2.0, 8.0)    # arming comparator tail, ring bias
+DETECTOR      = ("nfet", 1.0, 1.0)
+STARVE_N      = ("nfet", 1.0, 0.5)
+STARVE_P      = ("pfet", 1.0, 0.5)
+BIAS_DIODE    = 4.0                   # length of the ring's bias diodes, 1 um fingers
+INPUT         = ("pfet", 1.0, 0.5, 2)
+
+# devices the tables do not size: switches, cascodes, latches and gates,
+# checked by the period, power-up and comparator benches
+FIXED = {
+    "ramp": {
+        "MCC": {"kind": "pfet", "w": 2.0, "l": 2.0, "units": 1},
+        "MSA": {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1},
+        "MSB": {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1},
+        "MDM": {"kind": "nfet", "w": SWITCH[0] / 2, "l": SWITCH[1], "units": 1},
+    },
+    "arm": {
+        "M3": {"kind": "nfet", "w": 0.5, "l": 1.0, "units": 1},
+        "M4": {"kind": "nfet", "w": 0.5, "l": 1.0, "units": 1},
+        "M5": {"kind": "nfet", "w": 0.5, "l": 1.0, "units": 1},
+    },
+    "strobe": {
+        **{name: {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1} for name in ("P0A", "P0B", "P1", "P2", "P3", "P4")},
+        **{name: {"kind": "nfet", "w": 1.0, "l": 0.15, "units": 1} for name in ("N0A", "N0B")},
+        **{name: {"kind": "nfet", "w": 0.5, "l": 0.15, "units": 1} for name in ("N1", "N2", "N3", "N4")},
+        "CNB": {"kind": "mim", "w": 5.0, "l": 5.0, "units": 1},
+        "CPB": {"kind": "mim", "w": 5.0, "l": 5.0, "units": 1},
+    },
+    "strongarm": {
+        "MT": {"kind": "pfet", "w": 2.0, "l": 0.15, "units": 1},
+        "M1": {"kind": "pfet", "w": 2.0, "l": 0.5, "units": 1},
+        "M2": {"kind": "pfet", "w": 2.0, "l": 0.5, "units": 1},
+        "M3": {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1},
+        "M4": {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1},
+        **{name: {"kind": "nfet", "w": 0.5, "l": 0.15, "units": 1} for name in ("M5", "M6", "R1", "R2", "R3", "R4")},
+    },
+    "logic": {
+        "MD2": {"kind": "pfet", "w": 2.0, "l": 2.0, "units": 1},
+        "MDS": {"kind": "nfet", "w": 0.5, "l": 0.15, "units": 1},
+    },
+}
+
+GATES = {
+    "inv":    {"pfet_w": 1.0, "nfet_w": 0.5, "l": 0.15},
+    "buffer": {"pfet_w": 2.0, "nfet_w": 1.0, "l": 0.15},
+    "nor2":   {"pfet_w": 2.0, "nfet_w": 0.5, "l": 0.15},
+    "nor3":   {"pfet_w": 3.0, "nfet_w": 0.5, "l": 0.15},
+    "tgate":  {"pfet_w": 1.0, "nfet_w": 0.5, "l": 0.15},
+}
+
+NOTES = {
+    "ramp.MSA": "MSA and MSB steer the charging current to ground during the reset, so no current flows through the switch and the reset leaves no I R step on CR.",
+    "ramp.MDM": "Half-size dummy on the inverted pulse.",
+    "logic.MDS": "MDS empties CD only once QB is high, so the reset outlasts the latch's own clearing.",
+    "strongarm.MT": "PMOS input pair, reset low; the ring's stopped phase holds it in reset.",
+}
+
+# ---------------------------------------------------------------------------
+# Kit
+# ---------------------------------------------------------------------------
+
+
+def mim_density(models):
+    """MIM farads per um2 at the typical corner, from the kit's parameters."""
+    path = Path(models).parent / "continuous" / "parameters_cap_nom.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"no MIM parameters: {error}") from None
+    found = re.search(r"(?m)^\.param\s+sw_cap_mim_ca\s*=\s*\{\s*([0-9.]+(?:[eE][+-]?[0-9]+)?)", text)
+    if not found:
+        raise SizingError(f"{path}: no sw_cap_mim_ca of the expected form")
+    return float(found[1])
+
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+
+
+def mos(kind, finger, length, fingers):
+    return {"kind": kind, "w": finger, "l": length, "units": fingers}
+
+
+def square(capacitance, density, units=1):
+    side = round((capacitance / units / density) ** 0.5, 1)
+    if side < 2.0:
+        raise SizingError(f"{capacitance * 1e15:.3g} fF needs a MIM side under 2 um")
+    return {"kind": "mim", "w": side, "l": side, "units": units}
+
+
+def mim_farads(size, density):
+    return size["w"] * size["l"] * size["units"] * density
+
+
+def units_for(library, spec, gate, current, vds):
+    kind, finger, length = spec
+    one = operate(library, kind, length, finger, 1, "tt", 27, vds=vds, vgs=gate)
+    return max(1, round(current / one.id))
+
+
+def solve(core, tables, models):
+    library = Library(tables)
+    summary = core["core"]
+    gate = core["predicted"]["MP1"]["vgs"]
+    branch = summary["current_na"] * 1e-9
+    vref = {temp: summary[f"vref_tt_{temp}c_v"] for temp in TEMPS}
+    density = mim_density(models)
+    parts = {part: {name: dict(size) for name, size in devices.items()} for part, devices in FIXED.items()}
+    predicted = {}
+
+    # PTAT copies: one 2/16 finger at the mirror's gate carries about half
+    kind, finger, length = COPY
+    copy = operate(library, kind, length, finger, 1, "tt", 27, vds=COPY_VDS, vgs=gate)
+    ratio = copy.id / branch
+    if not 0.4 < ratio < 0.6:
+        raise SizingError(f"a {finger:g}/{length:g} copy carries {ratio:.3f} of the branch, not about half")
+    charge = {temp: ratio * summary[f"current_tt_{temp}c_na"] * 1e-9 for temp in TEMPS}
+    slow = ratio * summary["current_ss_0c_na"] * 1e-9
+    parts["ramp"]["MCH"] = mos(kind, finger, length, 1)
+    parts["logic"]["MD1"] = mos(kind, finger, length, 1)
+    parts["logic"]["MDL"] = mos(kind, finger, length, 1)
+    parts["arm"]["M6"] = mos(kind, finger, length, 1)
+
+    # reset switch at ss, 0 C and the low supply; the tables hold 1 um fingers
+    kind, drain = "nfet", 0.05
+    switch = operate(library, kind, SWITCH[1], 1.0, 1, "ss", 0, vds=drain, vgs=LOW_SUPPLY)
+    ohms = drain / (switch.id * SWITCH[0])
+    parts["ramp"]["MSW"] = mos(kind, SWITCH[0], SWITCH[1], 1)
+
+    # delay: the detector's gate voltage at the load's current is the threshold
+    kind, finger, length = DETECTOR
+    parts["logic"]["MDN"] = mos(kind, finger, length, 1)
+
+    def threshold(process, temp, current):
+        return operate(library, kind, length, finger, 1, process, temp, vds=0.9, current=current)
+
+    # CR for the period, then CD for the least reset at the slow corner
+    t_delay_guess = 0.5e-6
+    cr = square((PERIOD - t_delay_guess) * charge[27] / vref[27], density, CR_UNITS)
+    cr_farads = mim_farads(cr, density)
+    parts["ramp"]["CR"] = cr
+    tau = ohms * cr_farads
+    least = RESET_TAUS * tau
+    detector = threshold("ss", 0, slow)
+    cd = square(RESET_MARGIN * least * slow / detector.vgs - detector.cgg, density)
+    parts["logic"]["CD"] = cd
+    cd_farads = mim_farads(cd, density) + detector.cgg
+    delay_slow = cd_farads * detector.vgs / slow
+
+    delays, periods = {}, {}
+    for temp in TEMPS:
+        point = threshold("tt", temp, charge[temp])
+        delays[temp] = cd_farads * point.vgs / charge[temp]
+        periods[temp] = cr_farads * vref[temp] / charge[temp] + delays[temp]
+    slope = (periods[50] - periods[0]) / (50 * periods[27]) * 100
+
+    # arming comparator and ring bias: 2/8 fingers at the mirror's gate
+    kind, finger, length = TAIL
+    tail = operate(library, kind, length, finger, 1, "tt", 27, vds=0.4, vgs=gate)
+    parts["arm"]["MT"] = mos(kind, finger, length, 1)
+    parts["strobe"]["MB0"] = mos(kind, finger, length, 1)
+    kind, finger, length, fingers = INPUT
+    pair = operate(library, kind, length, finger, fingers, "tt", 27, vds=0.5, current=tail.id / 2)
+    parts["arm"]["M1"] = mos(kind, finger, length, fingers)
+    parts["arm"]["M2"] = mos(kind, finger, length, fingers)
+
+    # ring: bias diodes, then starving devices for the stage current
+    nb = diode(library, "nfet", BIAS_DIODE, 1.0, 1, "tt", 27, tail.id)
+    pb = diode(library, "pfet", BIAS_DIODE, 1.0, 1, "tt", 27, tail.id)
+    parts["strobe"]["MB1"] = mos("nfet", 1.0, BIAS_DIODE, 1)
+    parts["strobe"]["MB2"] = mos("nfet", 1.0, BIAS_DIODE, 1)
+    parts["strobe"]["MB3"] = mos("pfet", 1.0, BIAS_DIODE, 1)
+    footer = units_for(library, STARVE_N, nb.vgs, STARVE, 0.3)
+    header = units_for(library, STARVE_P, pb.vgs, STARVE, 0.3)
+    for stage in range(5):
+        parts["strobe"][f"F{stage}"] = mos(STARVE_N[0], STARVE_N[1], STARVE_N[2], footer)
+        parts["strobe"][f"H{stage}"] = mos(STARVE_P[0], STARVE_P[1], STARVE_P[2], header)
+
+    predicted.update({
+        "copy_ratio":          ratio,
+        "charge_na":           charge[27] * 1e9,
+        "cr_pf":               cr_farads * 1e12,
+        "switch_ohm":          ohms,
+        "switch_tau_ns":       tau * 1e9,
+        "reset_least_ns":      least * 1e9,
+        "delay_ss_0c_ns":      delay_slow * 1e9,
+        "detector_ss_0c_v":    detector.vgs,
+        "cd_ff":               cd_farads * 1e15,
+        "tail_na":             tail.id * 1e9,
+        "arm_pair_gm_id":      pair.gm_id,
+        "starve_footer_ua":    operate(library, STARVE_N[0], STARVE_N[2], STARVE_N[1], footer,
+                                       "tt", 27, vds=0.3, vgs=nb.vgs).id * 1e6,
+        "starve_header_ua":    operate(library, STARVE_P[0], STARVE_P[2], STARVE_P[1], header,
+                                       "tt", 27, vds=0.3, vgs=pb.vgs).id * 1e6,
+        "period_slope_pct_per_k": slope,
+    })
+    for temp in TEMPS:
+        predicted[f"delay_tt_{temp}c_ns"] = delays[temp] * 1e9
+        predicted[f"period_tt_{temp}c_us"] = periods[temp] * 1e6
+    return parts, predicted
+
+
+# ---------------------------------------------------------------------------
+# Sizing file
+# ---------------------------------------------------------------------------
+
+SECTIONS = {
+    "ramp":      "Ramp",
+    "arm":       "Arming comparator",
+    "strobe":    "Strobe",
+    "strongarm": "StrongARM comparator",
+    "logic":     "Logic",
+}
+
+
+def render(parts, predicted, command, core_path):
+    rows = ["# ---------------------------------------------------------------------------",
+            "# tsense.toml   Device sizes of the ramp, comparators, strobe and logic",
+            "# ---------------------------------------------------------------------------",
+            "# Generated by hoatzin.sizing.tsense from the gm/ID tables; do not edit.",
+            f"# Command: {command}",
+            "# Widths and lengths in um; w is one finger, units multiply it.",
+            "",
+            'generator = "hoatzin.sizing.tsense"',
+            f'core      = "{core_path}"',
+            ""]
+    rows += ["# ---------------------------------------------------------------------------",
+             "# Gates",
+             "# ---------------------------------------------------------------------------",
+             ""]
+    for kind, size in GATES.items():
+        rows += table(f"gate.{kind}", size)
+    for part, title in SECTIONS.items():
+        rows += ["# ---------------------------------------------------------------------------",
+                 f"# {title}",
+                 "# ---------------------------------------------------------------------------",
+                 ""]
+        for name in sorted(parts[part]):
+            note = NOTES.get(f"{part}.{name}")
+            if note:
+                rows += ["# " + line for line in textwrap.wrap(note, 74)]
+            rows += table(f"part.{part}.{name}", parts[part][name])
+    rows += ["# ---------------------------------------------------------------------------",
+             "# Predictions at 1.8 V and tt, where no corner is named",
+             "# ---------------------------------------------------------------------------",
+             ""]
+    rows += table("predicted", predicted)
+    return "\n".join(rows)
+
+
+def load_core(path):
+    try:
+        with open(path, "rb") as handle:
+            core = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: unreadable core sizing ({error})") from None
+    summary, points = core.get("core"), core.get("predicted")
+    needed = ["current_na", "current_ss_0c_na"] + [f"{key}_tt_{temp}c_{unit}" for temp in TEMPS
+                                                   for key, unit in (("current", "na"), ("vref", "v"))]
+    if not isinstance(summary, dict) or any(not isinstance(summary.get(key), (int, float)) for key in needed):
+        raise SizingError(f"{path}: [core] lacks the branch currents and VREF at tt")
+    if not isinstance(points, dict) or not isinstance(points.get("MP1", {}).get("vgs"), (int, float)):
+        raise SizingError(f"{path}: no predicted gate voltage of MP1")
+    return core
+
+
+def write(core_path, tables, out, command=""):
+    core = load_core(core_path)
+    parts, predicted = solve(core, tables, model_library())
+    save(render(parts, predicted, command, core_path), out)
+    return predicted
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="size the ramp, comparators, strobe and logic of tsense")
+    parser.add_argument("core", help="sizing file of tsense_core")
+    parser.add_argument("tables", help="folder of the lookup tables")
+    parser.add_argument("out", help="sizing file to write")
+    arguments = parser.parse_args(argv)
+    words = argv if argv is not None else sys.argv[1:]
+    command = "python -m hoatzin.sizing.tsense " + " ".join(words)
+    start = time.perf_counter()
+    try:
+        predicted = write(arguments.core, arguments.tables, arguments.out, command)
+    except (SizingError, TableError, OSError) as error:
+        print(f"tsense: {error}", file=sys.stderr)
+        return 1
+    print(f"tsense: wrote {arguments.out} in {time.perf_counter() - start:.3f} s; "
+          f"CR = {predicted['cr_pf']:.3g} pF, period = {predicted['period_tt_27c_us']:.2f} us, "
+          f"slope = {predicted['period_slope_pct_per_k']:.3f} %/K")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

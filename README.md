@@ -17,6 +17,17 @@ The ports of `tsense_core` are listed in the table below.
 | G | output | gate of the PTAT mirrors |
 | VCP | output | gate of the mirror cascodes |
 
+The block `tsense` joins `tsense_core` to the ramp, the arming comparator, the strobe, the StrongARM comparator and the logic, all drawn at transistor level. A 2/16 pfet copy of the branch current, cascoded, charges CR, four MIM units of 20 by 20 um, through the steering switch MSA. During a reset MSB takes the charging current to ground and the 0.84/0.42 nfet MSW empties CR, with a half-size dummy on the inverted pulse. The continuous-time arming comparator compares the ramp with VARM, one RR segment below VREF, and starts a current-starved ring of five stages. Each strobe lets the PMOS-input StrongARM compare the ramp with VREF. Its first "above" sets an SR latch, whose output stops the ring, starts the reset and clocks the toggle flip-flop that drives OUT. The ring stops with its clock low, which holds the StrongARM in reset. A PTAT copy charges the small capacitor CD from the latch's own output, and an nfet detector clears the latch once CD passes its threshold, so a set latch clears itself whatever set it. CD empties only once QB is high, so the clearing pulse outlasts the latch's own settling. The sizes are in sizing/tsense.toml, which the tool writes from the tables and from sizing/tsense_core.toml.
+
+The ports of `tsense` are listed in the table below.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground and p-substrate |
+| EN | input | high enables the ramp; low holds CR empty and the logic reset |
+| OUT | output | toggles at every reset, so its period is twice the ramp period |
+
 ## 2 Results
 
 The figures below come from `.ci/run` on a fresh clone of commit b9c142b, on the netlist that Magic extracted with resistance and capacitance, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V).
@@ -32,6 +43,16 @@ The figures below come from `.ci/run` on a fresh clone of commit b9c142b, on the
 | bounding box of tsense_core | none for the cell | 80.39 by 167.43 um, 13,461 um2 | |
 
 DRC, LVS and extraction pass. In that run the signoff step took 186 s and pytest 243 s of wall time on eight cores.
+
+The whole sensor runs on its schematic. The periods below come from the period bench in a `signoff run` of the work tree before this commit's change to the delay's discharge gate, which leaves the ramp alone.
+
+| Process | 0 °C | 27 °C | 50 °C |
+|---|---|---|---|
+| tt | 52.168 us | 47.868 us | 44.737 us |
+| ss | 53.086 us | 48.714 us | 45.540 us |
+| ff | 51.258 us | 47.023 us | 43.932 us |
+
+At tt the period falls by 0.310 %/K about 27 °C, against the 0.318 %/K that the tool predicts without the resistor's temperature coefficient. In the same run the forced power-up start missed the steady period by 7.1 to 26.0 % at the six corners, because tsense_core does not settle after the VDD ramp (doc/design_review.rst, Section 7). At tt and 27 °C the comparator bench gave an arming delay of 0.273 us, an offset of -0.05 mV and a strobe of 86.5 MHz, in a run of its script outside signoff.
 
 ## 3 Lookup tables and sizing
 
@@ -61,14 +82,43 @@ Each file holds one device, one finger width, one process and one temperature, w
 
 In `make sizing` at commit b9c142b the pair's inversion coefficient at ff and 50 °C came out at 0.138, above the specification's 0.1 (architecture of the tool and of the temperature sensor, Section 2.1). It stays as a row in signoff/pending.
 
-## 4 Set-up and use
+### 3.3 Sizing of the whole sensor
 
-Two commands do all the set-up on a fresh machine. The first builds the central cell and runs the sign-off, the second passes the tests.
+`make sizing` then writes sizing/tsense.toml from the tables and the core's sizing file. A 2/16 pfet at the mirror's gate carries 0.506 of the branch current, 50.6 nA, which charges the ramp, the delay capacitor and the detector's load. CR is four square MIM units for a 47 us period at tt and 27 °C, with the MIM density read from the kit's parameter file. The switch's resistance at ss, 0 °C and 1.62 V comes from the nfet table, and CD is sized so that the reset lasts 1.5 times twelve of the switch's time constants there. The ring's starving devices are counted in 1 um fingers for 2 uA a stage. The StrongARM, the gates and the switches are set values. The file predicts the period at 0, 27 and 50 °C from CR, VREF, the charging current and the delay, and its slope at 27 °C.
+
+`make check-slope` holds that prediction against the period bench of the last sign-off run at tt. The slope must agree within 25 %, with the same sign, and the period at 27 °C within 5 %.
+
+## 4 Benches of the whole sensor
+
+The benches of `tsense` run on its schematic until the block is laid out. They are listed in the table below.
+
+| Bench | Run | Figures |
+|---|---|---|
+| period | EN rises from the operating point, one period from EN release to the end of the first reset, at 0, 27 and 50 °C in one session | period_0c_us, period_27c_us, period_50c_us |
+| residue | the same start at 1.62 and 1.98 V, the ramp's voltage as the first reset ends | residue_low_mv, residue_high_mv |
+| powerup | every bistable forced until 12 us, VDD ramped from 0 V in 10 us with EN on VDD, or EN raised with VDD up; the second and third periods against a steady one | period_error_pct, forced_sr, forced_sa, forced_tff |
+| comparator | the arming comparator against VARM, by a DC sweep and by a ramp at the sensor's slope, and the ring run alone | arm_delay_us, arm_offset_mv, strobe_mhz |
+
+A period runs from one opening of the reset switch to the next. At tt and 27 °C the reading from EN release came to 47.8688 us and the one from the first reset to the second to 47.8903 us, 21 ns apart, under two strobe periods (runs/readings.toml). The benches therefore read one ramp from EN release.
+
+Each deck sets method=gear, trtol=1 and chgtol=3e-16. With ngspice's default charge tolerance a step of a few ns can set the SR latch or damp the ring, since their nodes hold a few fC (doc/design_review.rst, Section 7). `make readings` times one reading at tt and 27 °C, from the operating point to the third opening of the switch, 140 us of simulated time. The seconds below are wall time on one thread, three readings at once on an eight-core machine, from the run recorded in runs/readings.toml, made on the netlist before this commit's change to the delay's discharge gate.
+
+| Reading | Seconds | Time points |
+|---|---|---|
+| quiet supply | 314 | 33,215 |
+| 100 mV, 10 MHz, 1 ns-edge square wave on VDD | 712 | 93,311 |
+| mismatch on, seed 7 | 937 | 95,961 |
+
+CI runs the period bench once a process, the residue at ss, 0 °C and at ff, 50 °C, and one forced start of the powerup bench at each corner, the latch powering up set with the StrongARM holding "above". `make powerup` runs all eight starts at the six corners.
+
+## 5 Set-up and use
+
+Two commands do all the set-up on a fresh machine. The first builds the sensor and runs the sign-off, the second passes the tests.
 
     make signoff
     make test
 
-Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml` and prints signoff/pending.
+Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml` and `make check-slope`, and prints signoff/pending.
 
 The targets are listed in the table below.
 
@@ -76,30 +126,35 @@ The targets are listed in the table below.
 |---|---|
 | `make tables` | the lookup tables in tests/cases/lut |
 | `make tables-check` | the tables swept again into build/lut and held to the committed ones |
-| `make sizing` | sizing/tsense_core.toml from the tables |
-| `make check-sizing` | the sizing file's predictions against ngspice |
-| `make netlist` | build/netlist/tsense_core.spice from sizing/tsense_core.toml |
+| `make sizing` | sizing/tsense_core.toml and sizing/tsense.toml from the tables |
+| `make check-sizing` | the core's predictions against ngspice |
+| `make check-slope` | the predicted period and its slope against the last sign-off run |
+| `make netlist` | build/netlist/tsense_core.spice and build/netlist/tsense.spice from the sizing files |
 | `make layout` | build/gds/tsense_core.gds and its floorplan report |
 | `make signoff` | netlist, layout and `signoff run signoff/tsense.toml` |
 | `make crossings` | the central cell's benches at the crossing corners, outside CI |
+| `make powerup` | all eight forced starts of the powerup bench at the six corners, outside CI |
+| `make readings` | seconds of one reading at tt and 27 °C into runs/readings.toml |
 | `make test` | pytest over tests/ |
 
-## 5 Tools the project needs
+## 6 Tools the project needs
 
 The machine must provide ngspice, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` runs DRC, LVS, extraction, the benches at every corner and the project's faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in signoff/pending.
 
-## 6 Repository
+## 7 Repository
 
 The repository is laid out as shown below.
 
 | Path | Content |
 |---|---|
 | sizing/tsense_core.toml | device sizes and predictions of the central cell, written by the sizing tool, read by the netlist writer and the layout |
+| sizing/tsense.toml | device sizes and predictions of the ramp, comparators, strobe and logic, written by the sizing tool |
+| runs/readings.toml | seconds per reading, written by `make readings` |
 | hoatzin/lut | sweeps, resistor table and table reader |
-| hoatzin/sizing | sizing core, pair solve, sizing of tsense_core, check against ngspice |
-| hoatzin/netlist | schematic writer |
+| hoatzin/sizing | sizing core, pair solve, sizing of tsense_core and tsense, checks against ngspice and the period bench |
+| hoatzin/netlist | schematic writers of tsense_core and tsense |
 | hoatzin/layout | device generators and the floorplan of tsense_core |
-| benches | psrr, startup and startup_slow decks, loop and coupling scripts |
+| benches | psrr, startup, startup_slow, period, residue and comparator decks, loop, coupling and powerup scripts, the readings timer |
 | signoff | configuration, locked limits, pending list |
 | tests | pytest, tests/cases (own inputs and the lookup tables), tests/faults (planted bugs) |
 | doc | design review |

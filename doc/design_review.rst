@@ -313,7 +313,8 @@ rows that now cover them on the schematic of tsense.
      - The reset lasts as long as CD takes to charge from a PTAT copy to the
        detector's threshold, which does not follow VDD. The tool sizes CD
        for 1.5 times twelve switch time constants at ss, 0 °C and 1.62 V,
-       150 ns against the 99.5 ns that twelve time constants take. During
+       150 ns against the 99.5 ns that twelve time constants take, in
+       the sizing file of commit 038a16e. During
        the reset the charging current goes to ground through MSB.
      - reset_residue_low and reset_residue_high rows at ss, 0 °C and ff,
        50 °C; line_sensitivity row, whose bench is not built.

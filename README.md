@@ -84,7 +84,7 @@ In `make sizing` at commit b9c142b the pair's inversion coefficient at ff and 50
 
 ### 3.3 Sizing of the whole sensor
 
-`make sizing` then writes sizing/tsense.toml from the tables and the core's sizing file. A 2/16 pfet at the mirror's gate carries 0.506 of the branch current, 50.6 nA, which charges the ramp, the delay capacitor and the detector's load. CR is four square MIM units for a 47 us period at tt and 27 °C, with the MIM density read from the kit's parameter file. The switch's resistance at ss, 0 °C and 1.62 V comes from the nfet table, and CD is sized so that the reset lasts 1.5 times twelve of the switch's time constants there. The ring's starving devices are counted in 1 um fingers for 2 uA a stage. The StrongARM, the gates and the switches are set values. The file predicts the period at 0, 27 and 50 °C from CR, VREF, the charging current and the delay, and its slope at 27 °C.
+`make sizing` then writes sizing/tsense.toml from the tables and the core's sizing file. In the sizing file of commit 038a16e a 2/16 pfet at the mirror's gate carries 0.506 of the branch current, 50.6 nA, which charges the ramp, the delay capacitor and the detector's load. CR is four square MIM units for a 47 us period at tt and 27 °C, with the MIM density read from the kit's parameter file. The switch's resistance at ss, 0 °C and 1.62 V comes from the nfet table, and CD is sized so that the reset lasts 1.5 times twelve of the switch's time constants there. The ring's starving devices are counted in 1 um fingers for 2 uA a stage. The StrongARM, the gates and the switches are set values. The file predicts the period at 0, 27 and 50 °C from CR, VREF, the charging current and the delay, and its slope at 27 °C.
 
 `make check-slope` holds that prediction against the period bench of the last sign-off run at tt. The slope must agree within 25 %, with the same sign, and the period at 27 °C within 5 %.
 

@@ -11,11 +11,13 @@ TABLES      := tests/cases/lut
 NETLIST     := build/netlist/tsense_core.spice
 NETLIST_TOP := build/netlist/tsense.spice
 GDS         := build/gds/tsense_core.gds
+MODEL_COPY  := build/models/xhigh_po_tc.spice
+READOUT     := sizing/readout.toml
 PACKAGES    := klayout numpy pytest
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables tables-check sizing check-sizing check-slope netlist layout signoff crossings powerup readings test clean
+.PHONY: all venv tables tables-check sizing check-sizing check-slope readout models netlist layout signoff crossings powerup readings budget test clean
 
 all: signoff
 
@@ -48,13 +50,22 @@ sizing: | venv
 check-sizing: | venv
 	$(PYTHON) -m hoatzin.sizing.check $(SIZING)
 
-# reads the period bench of the last sign-off run
+# reads the trim bench of the last sign-off run
 check-slope: | venv
-	$(PYTHON) -m hoatzin.sizing.slope $(SIZING_TOP) build/signoff/tsense/spec/period/tt_0c/run.log
+	$(PYTHON) -m hoatzin.sizing.slope $(SIZING_TOP) build/signoff/tsense/spec/trim
+
+# fits the readout's correction to the trim bench of the last sign-off run
+readout: | venv
+	$(PYTHON) -m hoatzin.readout build/signoff/tsense/spec/trim $(READOUT)
 
 # ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
+
+models: $(MODEL_COPY)
+
+$(MODEL_COPY): hoatzin/models/xhigh_po.py | venv
+	$(PYTHON) -m hoatzin.models.xhigh_po $@
 
 netlist: $(NETLIST) $(NETLIST_TOP)
 
@@ -84,6 +95,9 @@ readings: $(NETLIST_TOP) | venv
 
 crossings: $(NETLIST) $(GDS)
 	for bench in psrr loop startup startup_slow; do signoff sim signoff/crossings.toml $$bench || exit 1; done
+
+budget: | venv
+	$(PYTHON) -m hoatzin.budget signoff/tsense.toml runs/budget.toml
 
 test: venv
 	$(PYTHON) -m pytest -q -rxX tests

@@ -71,9 +71,11 @@ the test or run that covers it, or the issue still to cover it.
      - One period from the operating point, all temperatures in one ngspice
        session, one ramp from EN release a reading. Finding 13 of the
        second review replaces the budget.
-     - Seconds per reading in runs/readings.toml; the budget test and the
-       two-core sum are not built. .ci/run still fails when the signoff
-       step passes 2400 s.
+     - runs/budget.toml records the seconds of a reading for each bench,
+       and tests/test_budget.py sums them over the runs that
+       signoff/tsense.toml asks for, on two cores. The sum is over 50
+       minutes, a listed miss in signoff/pending. .ci/run no longer fails
+       on elapsed time.
    * - 7
      - PSRR read at S flatters the period, since the core attenuates the
        ripple on the RP branch.
@@ -124,9 +126,14 @@ built.
    * - 1
      - The simulator drops the xhigh_po temperature coefficient, so a real
        die would misread by about 20 °C at 50 °C.
-     - not built
-     - The readout must fold the card's tc1 and tc2 into the period. The
-       rule stands in the readout row of signoff/pending.
+     - fixed
+     - The trim, line and supply benches include a copy of the kit's
+       xhigh_po that carries the card's tc1 and tc2, generated from the
+       kit's own file, and each run checks a test resistor against the
+       card. The sizing tool takes RP(T) from the same law, and the readout
+       solves P/P27 = (300.15/T) RP(T)/RP(27 °C). tests/test_readout.py
+       reads a die's 50 °C period pair without the RP term at +19.0 °C
+       off. The trim_error row covers it at six corners (Section 8).
    * - 2
      - The OTA tail mirrored from G cancels the diode at G, leaving two
        integrators in the loop.
@@ -327,10 +334,22 @@ rows that now cover them on the schematic of tsense.
        eight in `make powerup`. tests/test_powerup_faults.py takes the
        clock from the fourth stage in a copy. S then stays high, QB low and
        DR high, so the latch can never set again.
+   * - The readout leaves two first-order errors, the pair's +5 mV
+       intercept and the shift of VGS(MNR) with a current that follows
+       RP(T).
+     - The tool sizes RR/RP with RP(T) from the card's law, 21 segments of
+       RP's length (3.5 times RP). The readout adds a correction of first
+       and second order, fitted once to the trim bench at tt_0c and tt_50c
+       and committed in sizing/readout.toml with its generator.
+     - trim_error row at six corners, the tt rows fitted and the ss and ff
+       rows the test; `make check-sizing` holds VREF's slope with the
+       coefficient; `make check-slope`; the ratio_4to1 fault. Section 8
+       gives the runs.
    * - The budget was set against the wrong time.
-     - The seconds of a reading are measured on the schematic and kept in
-       runs/readings.toml with the run that made them.
-     - The budget test is not built and stands in signoff/pending.
+     - The seconds of a reading are measured and kept in runs/budget.toml
+       with the run that made them.
+     - tests/test_budget.py sums them over two cores against 50 minutes.
+       The sum is over, a listed miss in signoff/pending.
    * - Case 5 of Section 2, the latch powering up set with EN tied high.
      - As for the lock-up above.
      - powerup_periods row; the CI start powers up with the latch set.
@@ -387,3 +406,107 @@ before the parts took their present form.
        not see it.
      - Not fixed. The powerup_periods row and the core's limit cycle stand
        in signoff/pending.
+
+8 The readout with the resistor's coefficient
+=============================================
+
+The figures below come from `signoff sim` runs of the trim, line and
+supply benches on the schematic, in the work tree of the commit that added
+the readout. The readout's correction was fitted to the tt rows of the same
+trim run, so those two rows read zero by construction. The ss and ff rows
+are the test. The raw error is the reading before the fixed correction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 14
+
+   * - Corner
+     - Period (us)
+     - P27 (us)
+     - Raw error (°C)
+     - Error (°C)
+   * - tt, 0 °C
+     - 56.022
+     - 47.889
+     - +0.631
+     - 0.000
+   * - tt, 50 °C
+     - 42.144
+     - 47.889
+     - -0.544
+     - 0.000
+   * - ss, 0 °C
+     - 57.070
+     - 48.794
+     - +0.659
+     - +0.029
+   * - ss, 50 °C
+     - 42.955
+     - 48.794
+     - -0.608
+     - -0.065
+   * - ff, 0 °C
+     - 54.977
+     - 46.975
+     - +0.558
+     - -0.074
+   * - ff, 50 °C
+     - 41.342
+     - 46.975
+     - -0.555
+     - -0.011
+
+At tt the period falls by 0.580 %/K about 27 °C, against the 0.583 %/K
+that the tool predicts with the coefficient. The period at 27 °C is 47.889
+us, 2.5 % above the predicted 46.738 us. In the same run the line bench
+read -0.135 to -0.485 °C/V against ±1 °C/V, and the supply bench 1.809 to
+1.962 uA at 27 °C against 5 uA.
+
+With MN2 cut from eight units to four in a copy of the sizing file
+(tests/faults/ratio_4to1.patch), the trim bench at tt read 73.887 us at
+0 °C and 54.180 us at 50 °C against 62.271 us at 27 °C. The readout gives
+errors of -2.373 °C and +2.093 °C, which fail the ±2 °C row by a thin
+margin, as the plan expected. The ratio_4to1 fault entry of
+signoff/tsense.toml repeats this at six corners in every sign-off run.
+
+The findings below came up while the readout was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36
+
+   * - Case
+     - Handling
+   * - A copy of the kit's body subcircuit placed ahead of the kit stopped
+       every instance with "Mismatch: 17 formal but 3 actual params", even
+       as an exact copy. ngspice keeps the first subcircuit of a name, but
+       its parameter table keeps the last, and the body's local .param
+       lines become formal parameters.
+     - The copy's body is named hoatzin_xhigh_po_tc, and only the 0p35
+       wrapper, whose parameter list equals the kit's, is defined twice.
+   * - The plan puts the card's coefficients on the body and head instance
+       lines. ngspice already applies the head card's law: a 0.5 um
+       resistor of the kit alone carried 0.0175 % less current at 0 °C
+       than at 25 °C, the share that the head card's coefficients on about
+       220 ohm give.
+     - The heads keep their own card. Moving the law onto their instance
+       lines would refer it to 27 °C instead of the card's 25 °C.
+   * - A mismatch sample of the trim row costs two strobe windows, and the
+       trim_error_mc row asks for 80 of them.
+     - The benches exit with an error on a mismatch sample. The row stands
+       in signoff/pending until Monte Carlo of the readings is built.
+   * - The first line bench run read -6.52 °C/V at ff, 50 °C, and the
+       runs at the other corners did not end within 30 minutes. At 1.62 V
+       the StrongARM's 2/0.5 input pair, with its gates at VREF, had so
+       little overdrive that it did not resolve 20 mV within one strobe,
+       and unequal loads on its outputs, an inverter on one and a NOR
+       input on the other, gave it an offset of 5.6 mV at 1.8 V and 10.8 mV
+       at 1.98 V at tt, 27 °C, with an ideal clock.
+     - The input pair is 4/0.15, and each output drives one inverter, S
+       being the NOR of the inverted "above" and the twice inverted
+       "below". With the same clock the offset then lay within one strobe
+       step, -0.07 to +0.20 mV, at 1.62 and 1.98 V at every binding corner.
+   * - A reading that runs to a fixed end time simulates part of the next
+       strobe window at 50 °C.
+     - Each reading stops just after the reset switch opens, by an ngspice
+       breakpoint on the reset, the ramp and the time.

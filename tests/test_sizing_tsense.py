@@ -35,7 +35,11 @@ def test_period_and_slope_by_hand(fresh):
     charge = predicted["copy_ratio"] * core["current_tt_27c_na"] * 1e-9
     period = farads * core["vref_tt_27c_v"] / charge + predicted["delay_tt_27c_ns"] * 1e-9
     assert predicted["period_tt_27c_us"] == pytest.approx(period * 1e6, rel=1e-4)
-    assert -0.45 < predicted["period_slope_pct_per_k"] < -0.2
+
+    # 1/T and the resistor's first-order term about 27 C; the pair's
+    # intercept and VGS(MNR) move it by a few hundredths
+    expected = -100 / 300.15 + 100 * core["rp_tc1"]
+    assert predicted["period_slope_pct_per_k"] == pytest.approx(expected, abs=0.05)
 
 
 def test_reset_covers_twelve_switch_time_constants(fresh):

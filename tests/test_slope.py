@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
-# test_slope.py   Predicted period slope against the period bench
+# test_slope.py   Predicted period slope against the trim bench
 # ---------------------------------------------------------------------------
+
+import json
 
 import pytest
 
@@ -15,9 +17,27 @@ def scaled(factor):
     return {0: middle + factor * (PERIODS[0] - middle), 27: middle, 50: middle + factor * (PERIODS[50] - middle)}
 
 
-def log(tmp_path, text):
-    path = tmp_path / "run.log"
-    path.write_text(text)
+def literal(value):
+    return json.dumps(value) if isinstance(value, str) else repr(value)
+
+
+def trim_folder(tmp_path, zero=None, fifty=None):
+    """tt_0c and tt_50c readings as the trim bench writes them; None drops a key."""
+    folder = tmp_path / "trim"
+    for celsius, changes in ((0, zero), (50, fifty)):
+        values = {"celsius": float(celsius), "period_us": PERIODS[celsius], "period_27c_us": PERIODS[27],
+                  "process": "tt"}
+        values.update(changes or {})
+        path = folder / S.CORNERS[celsius] / "reading.toml"
+        path.parent.mkdir(parents=True)
+        path.write_text("".join(f"{key:<13} = {literal(value)}\n"
+                                for key, value in values.items() if value is not None))
+    return folder
+
+
+def sizing_file(tmp_path, slope, period):
+    path = tmp_path / "sizing.toml"
+    path.write_text(f"[predicted]\nperiod_slope_pct_per_k = {slope!r}\nperiod_tt_27c_us       = {period!r}\n")
     return path
 
 
@@ -57,29 +77,57 @@ def test_period_just_past_its_tolerance_fails(sign):
 
 
 # ---------------------------------------------------------------------------
-# Inputs
+# Trim readings
 # ---------------------------------------------------------------------------
 
 
-def test_log_is_read(tmp_path):
-    path = log(tmp_path, "noise\nperiod_0c_us = 50.0\nperiod_27c_us = 46.4\nperiod_50c_us = 43.3\n")
-    assert S.measured(path) == PERIODS
+def test_readings_are_read(tmp_path):
+    assert S.measured(trim_folder(tmp_path)) == PERIODS
 
 
-@pytest.mark.parametrize("text, reason", [
-    ("period_0c_us = 50.0\nperiod_27c_us = 46.4\n", "0 lines of period_50c_us"),
-    ("period_0c_us = 50.0\nperiod_27c_us = 46.4\nperiod_50c_us = failed\n", "not a number"),
-    ("period_0c_us = 50.0\nperiod_27c_us = 46.4\nperiod_50c_us = -3\n", "not a period"),
-    ("period_0c_us = 50.0\nperiod_0c_us = 51.0\nperiod_27c_us = 46.4\nperiod_50c_us = 43\n", "2 lines"),
+def test_missing_corner_fails(tmp_path):
+    folder = trim_folder(tmp_path)
+    (folder / "tt_50c" / "reading.toml").unlink()
+    (folder / "tt_50c").rmdir()
+    with pytest.raises(S.SlopeError, match="tt_50c/reading.toml: unreadable"):
+        S.measured(folder)
+
+
+def test_garbled_reading_fails(tmp_path):
+    folder = trim_folder(tmp_path)
+    (folder / "tt_0c" / "reading.toml").write_text("celsius = 0\nperiod_us = 50.0 us\n")
+    with pytest.raises(S.SlopeError, match="not TOML"):
+        S.measured(folder)
+
+
+@pytest.mark.parametrize("zero, fifty, reason", [
+    ({"period_us": None}, None, r"missing keys \['period_us'\]"),
+    (None, {"period_27c_us": None}, r"missing keys \['period_27c_us'\]"),
+    (None, {"period_us": "failed"}, "period_us = 'failed' is not a number"),
+    ({"period_27c_us": float("nan")}, None, "is not a number"),
+    (None, {"period_us": 0.0}, "period_us 0.0 is not a period"),
+    ({"period_27c_us": -46.4}, None, "period_27c_us -46.4 is not a period"),
+    (None, {"process": "ss"}, "process 'ss'"),
+    ({"celsius": 27.0}, None, "celsius = 27, not the 0 C"),
+    (None, {"celsius": 0.0}, "celsius = 0, not the 50 C"),
 ])
-def test_garbled_log_fails(tmp_path, text, reason):
+def test_bad_reading_fails(tmp_path, zero, fifty, reason):
     with pytest.raises(S.SlopeError, match=reason):
-        S.measured(log(tmp_path, text))
+        S.measured(trim_folder(tmp_path, zero, fifty))
 
 
-def test_missing_log_fails(tmp_path):
-    with pytest.raises(S.SlopeError, match="unreadable"):
-        S.measured(tmp_path / "none.log")
+@pytest.mark.parametrize("corner", ["zero", "fifty"])
+def test_periods_at_27c_just_apart_fail(tmp_path, corner):
+    apart = {"period_27c_us": PERIODS[27] * (1 + 1.01 * S.AGREEMENT)}
+    with pytest.raises(S.SlopeError, match="differ by more than 0.1%"):
+        S.measured(trim_folder(tmp_path, **{corner: apart}))
+
+
+@pytest.mark.parametrize("corner", ["zero", "fifty"])
+def test_periods_at_27c_just_together_read_as_their_mean(tmp_path, corner):
+    other = PERIODS[27] * (1 + 0.99 * S.AGREEMENT)
+    periods = S.measured(trim_folder(tmp_path, **{corner: {"period_27c_us": other}}))
+    assert periods[27] == pytest.approx((PERIODS[27] + other) / 2, rel=1e-12)
 
 
 def test_sizing_without_prediction_fails(tmp_path):
@@ -89,8 +137,23 @@ def test_sizing_without_prediction_fails(tmp_path):
         S.predicted(path)
 
 
-def test_command_fails_on_a_missing_log(tmp_path, capsys):
-    sizing = tmp_path / "sizing.toml"
-    sizing.write_text("[predicted]\nperiod_tt_27c_us = 46.4\nperiod_slope_pct_per_k = -0.31\n")
-    assert S.main([str(sizing), str(tmp_path / "none.log")]) == 1
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+
+def test_command_holds_inside(tmp_path):
+    sizing = sizing_file(tmp_path, S.slope_of(PERIODS), PERIODS[27])
+    assert S.main([str(sizing), str(trim_folder(tmp_path))]) == 0
+
+
+def test_command_fails_outside(tmp_path, capsys):
+    sizing = sizing_file(tmp_path, 2 * S.slope_of(PERIODS), PERIODS[27])
+    assert S.main([str(sizing), str(trim_folder(tmp_path))]) == 1
+    assert "outside" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_missing_folder(tmp_path, capsys):
+    sizing = sizing_file(tmp_path, S.slope_of(PERIODS), PERIODS[27])
+    assert S.main([str(sizing), str(tmp_path / "none")]) == 1
     assert "unreadable" in capsys.readouterr().err

@@ -128,7 +128,9 @@ PARTS = {
         "caps": {},
         "gates": [
             ("XSB", "inv",  ("OP", "SB")),
-            ("XS",  "nor2", ("SB", "ON", "S")),
+            ("XNB", "inv",  ("ON", "NB")),
+            ("XNN", "inv",  ("NB", "NN")),
+            ("XS",  "nor2", ("SB", "NN", "S")),
         ],
     },
     "logic": {

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from hoatzin.lut.table import MODELS, model_library
+from hoatzin.models import xhigh_po
 from hoatzin.netlist import tsense_core as writer
 
 # relative tolerances; a doubled ID or a table of the other device type
@@ -24,6 +25,7 @@ TOLERANCE = {
     "vref":    0.01,
 }
 SLOPE_TOLERANCE = 0.05      # mV/K of VREF between 0 and 50 C
+SLOPE_MAX       = 0.1       # mV/K of VREF in ngspice, the sizing target
 
 CORNERS = (("tt", 27), ("tt", 0), ("tt", 50), ("ss", 0), ("ss", 50), ("ff", 0), ("ff", 50))
 
@@ -64,6 +66,8 @@ def relative(measured, expected):
 def outside(key, expected, measured):
     if key == "slope":
         return abs(measured - expected) > SLOPE_TOLERANCE
+    if key == "flat":
+        return abs(measured) > SLOPE_MAX
     return abs(relative(measured, expected)) > TOLERANCE[key]
 
 
@@ -131,11 +135,14 @@ def simulate_devices(sizing, models):
 
 
 def core_point(sizing_path, models, process, temp):
-    """Branch current, V(S) and VREF of the whole core from an operating point."""
+    """Branch current and VREF of the whole core from an operating point,
+    with the resistor's temperature law that the sizing assumes."""
     with tempfile.TemporaryDirectory(prefix=f"check_core_{process}_{temp}_") as folder:
         netlist = Path(folder, "core.spice")
         writer.write(sizing_path, netlist)
-        text = "\n".join([f"* core at {process}, {temp} C", f".lib {models} {process}", f".temp {temp}",
+        xhigh_po.write(Path(folder, "xhigh_po_tc.spice"), command="hoatzin.sizing.check")
+        text = "\n".join([f"* core at {process}, {temp} C", ".include xhigh_po_tc.spice",
+                          f".lib {models} {process}", f".temp {temp}",
                           ".include core.spice", "vsupply vdd 0 1.8", "xdut vdd 0 vref varm g vcp tsense_core",
                           ".control", "set num_threads=1", "op",
                           "echo branch = $&@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id]",
@@ -184,6 +191,10 @@ def check(sizing_path, jobs=2):
         rows.append(row)
         if outside("slope", expected, measured):
             found.append(row)
+        row = (f"vref {process}", "flat", 0.0, measured, measured)
+        rows.append(row)
+        if outside("flat", 0.0, measured):
+            found.append(row)
     return rows, found
 
 
@@ -194,11 +205,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows, found = check(arguments.sizing, arguments.jobs)
-    except (CheckError, OSError, ValueError, KeyError) as error:
+    except (CheckError, xhigh_po.ModelError, OSError, ValueError, KeyError) as error:
         print(f"check: {error}", file=sys.stderr)
         return 1
     for name, key, expected, measured, error in rows:
-        shown = f"{error:+8.4f} mV/K" if key == "slope" else f"{100 * error:+7.2f} %"
+        shown = f"{error:+8.4f} mV/K" if key in ("slope", "flat") else f"{100 * error:+7.2f} %"
         print(f"{name:<16} {key:<8} predicted {expected:12.5g}  ngspice {measured:12.5g}  {shown}")
     print(f"check: {len(found)} of {len(rows)} outside tolerance")
     return 1 if found else 0

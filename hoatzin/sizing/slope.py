@@ -1,16 +1,18 @@
 # ---------------------------------------------------------------------------
-# slope.py   Predicted period slope against the period bench
+# slope.py   Predicted period slope against the trim bench
 # ---------------------------------------------------------------------------
 
 import argparse
-import math
-import re
 import sys
 import tomllib
+from pathlib import Path
 
-TEMPS           = (0, 27, 50)
-SLOPE_TOLERANCE = 0.25      # relative; a factor of 2 or a wrong sign misses it
+from hoatzin import readout
+
+CORNERS          = {0: "tt_0c", 50: "tt_50c"}
+SLOPE_TOLERANCE  = 0.25     # relative; a factor of 2 or a wrong sign misses it
 PERIOD_TOLERANCE = 0.05     # relative, at 27 C
+AGREEMENT        = 0.001    # relative, between the two 27 C periods
 
 
 class SlopeError(ValueError):
@@ -29,25 +31,39 @@ def predicted(path):
     return slope, period
 
 
-def measured(path):
-    """Periods at 0, 27 and 50 C from a period bench log."""
+# ---------------------------------------------------------------------------
+# Trim readings
+# ---------------------------------------------------------------------------
+
+
+def reading(folder, celsius):
+    """Period at the corner and period at 27 C of one tt trim reading."""
     try:
-        text = open(path).read()
-    except OSError as error:
-        raise SlopeError(f"{path}: unreadable bench log ({error})") from None
-    periods = {}
-    for temp in TEMPS:
-        found = re.findall(rf"(?m)^period_{temp}c_us\s*=\s*(\S+)\s*$", text)
-        if len(found) != 1:
-            raise SlopeError(f"{path}: {len(found)} lines of period_{temp}c_us, not one")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise SlopeError(f"{path}: period_{temp}c_us = {found[0]} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise SlopeError(f"{path}: period_{temp}c_us = {value} is not a period")
-        periods[temp] = value
+        _, period, reference = readout.reading(folder, celsius)
+    except readout.ReadoutError as error:
+        raise SlopeError(str(error)) from None
+    return period, reference
+
+
+def measured(folder):
+    """Periods at 0, 27 and 50 C from the tt_0c and tt_50c trim readings."""
+    periods, references = {}, []
+    for celsius, corner in CORNERS.items():
+        period, reference = reading(Path(folder) / corner, celsius)
+        periods[celsius] = period
+        references.append(reference)
+
+    mean = sum(references) / len(references)
+    if abs(references[0] - references[1]) > AGREEMENT * mean:
+        raise SlopeError(f"{folder}: periods at 27 C of {references[0]:.6f} and {references[1]:.6f} us "
+                         f"differ by more than {AGREEMENT:.1%}; both come from the same deck")
+    periods[27] = mean
     return periods
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
 
 
 def slope_of(periods):
@@ -70,13 +86,13 @@ def misses(expected_slope, expected_period, periods):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="hold the predicted period slope against the period bench")
+    parser = argparse.ArgumentParser(description="hold the predicted period slope against the trim bench")
     parser.add_argument("sizing", help="sizing file of the ramp, comparators, strobe and logic")
-    parser.add_argument("log", help="run.log of the period bench at a tt corner")
+    parser.add_argument("trim", help="trim bench folder of a sign-off run, with tt_0c and tt_50c")
     arguments = parser.parse_args(argv)
     try:
         expected_slope, expected_period = predicted(arguments.sizing)
-        periods = measured(arguments.log)
+        periods = measured(arguments.trim)
     except SlopeError as error:
         print(f"slope: {error}", file=sys.stderr)
         return 1

@@ -60,8 +60,8 @@ FIXED = {
     },
     "strongarm": {
         "MT": {"kind": "pfet", "w": 2.0, "l": 0.15, "units": 1},
-        "M1": {"kind": "pfet", "w": 2.0, "l": 0.5, "units": 1},
-        "M2": {"kind": "pfet", "w": 2.0, "l": 0.5, "units": 1},
+        "M1": {"kind": "pfet", "w": 4.0, "l": 0.15, "units": 1},
+        "M2": {"kind": "pfet", "w": 4.0, "l": 0.15, "units": 1},
         "M3": {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1},
         "M4": {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1},
         **{name: {"kind": "nfet", "w": 0.5, "l": 0.15, "units": 1} for name in ("M5", "M6", "R1", "R2", "R3", "R4")},
@@ -84,7 +84,7 @@ NOTES = {
     "ramp.MSA": "MSA and MSB steer the charging current to ground during the reset, so no current flows through the switch and the reset leaves no I R step on CR.",
     "ramp.MDM": "Half-size dummy on the inverted pulse.",
     "logic.MDS": "MDS empties CD only once QB is high, so the reset outlasts the latch's own clearing.",
-    "strongarm.MT": "PMOS input pair, reset low; the ring's stopped phase holds it in reset.",
+    "strongarm.MT": "PMOS input pair, reset low; the ring's stopped phase holds it in reset. The pair is short and wide because at 1.62 V its gates at VREF leave it little overdrive, and a 2/0.5 pair did not resolve 20 mV within one strobe. Each output drives one inverter, since unequal loads gave an offset of 5.6 mV at 1.8 V and 10.8 mV at 1.98 V.",
 }
 
 # ---------------------------------------------------------------------------

@@ -3,16 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
-import tempfile
 import textwrap
 import time
-from pathlib import Path
 
+from hoatzin.files import write_whole
 from hoatzin.lut import resistor
 from hoatzin.lut.resistor import segment_ohms
 from hoatzin.lut.table import Library, TableError
+from hoatzin.models import xhigh_po
 from hoatzin.sizing import pair
 from hoatzin.sizing.core import SizingError, at, inversion_coefficient, operate, size, weak_inversion_peak
 
@@ -150,9 +149,18 @@ def reference(library, resistors, rp_length, slope_max):
     return count, found, currents, levels
 
 
+def heated(values, factor):
+    """A resistor table entry under the card's temperature law."""
+    return {key: value * factor for key, value in values.items()}
+
+
 def solve(tables, tail_current=TAILS[0]):
     library = Library(tables)
-    resistors = {(p, t): resistor.load(tables, p, t) for p in PROCESSES for t in TEMPS}
+
+    # ngspice drops the body card's tc1 and tc2, so the tables hold the
+    # card's value at its tnom; the law puts RP(T) back, heads included
+    law = xhigh_po.law()
+    resistors = {(p, t): heated(resistor.load(tables, p, t), law.factor(t)) for p in PROCESSES for t in TEMPS}
     finger, length = PAIR_UNIT
     devices, predicted, summary = {}, {}, {}
 
@@ -222,6 +230,9 @@ def solve(tables, tail_current=TAILS[0]):
         "source_mv":      source * 1e3,
         "rp_ohm":         rp,
         "rr_over_rp":     count / RP_SEGMENTS,
+        "rp_tc1":         law.tc1,
+        "rp_tc2":         law.tc2,
+        "rp_tnom":        law.tnom,
         "vref_v":         vref,
         "varm_v":         vref - tap * drop,
         "tail_na":        tail_current * 1e9,
@@ -288,12 +299,7 @@ def render(devices, predicted, summary, command):
 
 def save(text, out):
     """Write a sizing file whole or not at all."""
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=out.parent, suffix=".toml")
-    os.close(handle)
-    Path(temporary).write_text(text)
-    os.replace(temporary, out)
+    write_whole(out, text)
 
 
 def write(tables, out, tail_current=TAILS[0], command=""):
@@ -313,7 +319,7 @@ def main(argv=None):
     start = time.perf_counter()
     try:
         summary = write(arguments.tables, arguments.out, arguments.tail, command)
-    except (SizingError, TableError, resistor.ResistorError, OSError) as error:
+    except (SizingError, TableError, resistor.ResistorError, xhigh_po.ModelError, OSError) as error:
         print(f"tsense_core: {error}", file=sys.stderr)
         return 1
     elapsed = time.perf_counter() - start

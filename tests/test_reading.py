@@ -1,0 +1,165 @@
+# ---------------------------------------------------------------------------
+# test_reading.py   Helpers of the period reading benches
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from hoatzin import readout
+from hoatzin.models import xhigh_po
+from hoatzin.models.xhigh_po import Law
+
+sys.path.insert(0, str(ROOT / "benches"))
+import line as L  # noqa: E402
+import reading as R  # noqa: E402
+import trim  # noqa: E402
+
+LAW       = Law(tc1=-2.47e-3, tc2=2.7e-6, tnom=25.0)
+PROBE_OHM = 1.2e5       # test resistor at 27 C
+PERIOD_27 = 46.4        # us
+
+
+def run_in(folder, header="header.spice", celsius=0.0):
+    return R.Run(str(folder / header), str(folder / "tsense.spice"), folder, "tt", 1.8, celsius)
+
+
+# ---------------------------------------------------------------------------
+# Values from the log
+# ---------------------------------------------------------------------------
+
+
+def test_one_line_per_name_reads():
+    log = "noise\nperiod_run_us = 46.4\nprobe_run_ohm = 1.2e5\n"
+    assert R.values(log, ("period_run_us", "probe_run_ohm")) == {"period_run_us": 46.4, "probe_run_ohm": 1.2e5}
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("period_27c_us = 46.4\n", "0 lines of period_run_us"),
+    ("period_run_us = 46.4\nperiod_run_us = 46.5\n", "2 lines of period_run_us"),
+    ("period_run_us = failed\n", "is not a number"),
+    ("period_run_us = 0\n", "is not positive"),
+    ("period_run_us = -46.4\n", "is not positive"),
+    ("period_run_us = nan\n", "is not positive"),
+])
+def test_bad_value_fails(log, reason):
+    with pytest.raises(R.ReadingError, match=reason):
+        R.values(log, ("period_run_us",))
+
+
+# ---------------------------------------------------------------------------
+# Test resistor
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("celsius", [0.0, 50.0])
+@pytest.mark.parametrize("factor", [1 - 0.99 * R.LAW_MARGIN, 1 + 0.99 * R.LAW_MARGIN])
+def test_resistor_on_its_law_passes(celsius, factor):
+    probe = PROBE_OHM * LAW.ratio(celsius, 27.0) * factor
+    assert R.check_probe(PROBE_OHM, probe, celsius, LAW) == pytest.approx(probe / PROBE_OHM)
+
+
+@pytest.mark.parametrize("celsius", [0.0, 50.0])
+@pytest.mark.parametrize("factor", [1 - 1.01 * R.LAW_MARGIN, 1 + 1.01 * R.LAW_MARGIN])
+def test_resistor_just_off_its_law_fails(celsius, factor):
+    with pytest.raises(R.ReadingError, match="did not take effect"):
+        R.check_probe(PROBE_OHM, PROBE_OHM * LAW.ratio(celsius, 27.0) * factor, celsius, LAW)
+
+
+@pytest.mark.parametrize("celsius", [0.0, 50.0])
+def test_resistor_without_the_copy_fails(celsius):
+    with pytest.raises(R.ReadingError, match="did not take effect"):
+        R.check_probe(PROBE_OHM, PROBE_OHM, celsius, LAW)
+
+
+@pytest.mark.parametrize("celsius, probe", [
+    (0.0, 0.0), (50.0, 50.0), (27.0, 50.0), (20.0, 50.0),
+    (17.0, 17.0), (17.1, 50.0), (37.0, 37.0), (36.9, 50.0),
+])
+def test_probe_temperature(celsius, probe):
+    assert R.probe_temperature(celsius) == probe
+
+
+# ---------------------------------------------------------------------------
+# Environment and deck
+# ---------------------------------------------------------------------------
+
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch):
+    """SIGNOFF_* as the runner sets them, with a nominal header."""
+    header = tmp_path / "header.spice"
+    header.write_text("* corner header\n.param MC_MM_SWITCH=0\n.param vdd=1.8\n")
+    for name, value in {"HEADER": header, "NETLIST": tmp_path / "tsense.spice", "DIR": tmp_path,
+                        "PROCESS": "tt", "VDD": "1.8", "TEMP": "0"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    return header
+
+
+def test_environment_reads(tmp_path, signoff):
+    assert R.environment() == run_in(tmp_path)
+
+
+def test_mismatch_samples_are_refused(signoff):
+    signoff.write_text("* corner header\n.param MC_MM_SWITCH=1\n.param vdd=1.8\n")
+    with pytest.raises(R.ReadingError, match="mismatch samples"):
+        R.environment()
+
+
+def test_missing_variable_fails(signoff, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(R.ReadingError, match="SIGNOFF_NETLIST must be set"):
+        R.environment()
+
+
+def test_temperature_not_a_number_fails(signoff, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(R.ReadingError, match="must be numbers"):
+        R.environment()
+
+
+def test_deck_includes_the_copy_ahead_of_the_header(tmp_path):
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "sky130A").is_dir():
+        pytest.fail(f"no sky130A kit under PDK_ROOT {root!r}")
+    run = run_in(tmp_path)
+    lines = R.deck(run, "deck test", ["op"]).splitlines()
+    assert lines.index(f".include \"{R.MODEL_COPY}\"") < lines.index(f".include \"{run.header}\"")
+    assert f".subckt {xhigh_po.WRAPPER}" in (tmp_path / R.MODEL_COPY).read_text()
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("errors, steeper", [
+    ((0.40, 0.10, 0.0), (0.10 - 0.40) / (1.8 - 1.62)),
+    ((0.0, 0.05, -0.30), (-0.30 - 0.05) / (1.98 - 1.8)),
+    ((-0.10, 0.20, 0.25), (0.20 + 0.10) / (1.8 - 1.62)),
+])
+def test_sensitivity_is_the_steeper_half(errors, steeper):
+    assert L.sensitivity(dict(zip(L.SUPPLIES, errors))) == pytest.approx(steeper)
+
+
+def test_trim_error_by_hand(tmp_path, monkeypatch, capsys):
+    table = readout.Readout(LAW, 0.012, -0.0004)
+    period = 49.9
+    log = (f"period_27c_us = {PERIOD_27}\nprobe_27c_ohm = {PROBE_OHM}\n"
+           f"period_run_us = {period}\nprobe_run_ohm = {PROBE_OHM * LAW.ratio(0.0, 27.0)!r}\n")
+    monkeypatch.setattr(R, "environment", lambda: run_in(tmp_path))
+    monkeypatch.setattr(R, "deck", lambda run, title, control: "")
+    monkeypatch.setattr(R, "simulate", lambda run, name, text: (log, 0.0))
+    monkeypatch.setattr(xhigh_po, "law", lambda *arguments: LAW)
+    monkeypatch.setattr(readout, "load", lambda path: table)
+
+    assert trim.main() == 0
+    printed = dict(row.split(" = ") for row in capsys.readouterr().out.splitlines() if " = " in row)
+    assert float(printed["error_c"]) == pytest.approx(table.error(period, PERIOD_27, 0.0), abs=5e-5)
+    with open(tmp_path / "reading.toml", "rb") as handle:
+        assert tomllib.load(handle) == {"celsius": 0, "period_us": period, "period_27c_us": PERIOD_27,
+                                        "process": "tt"}

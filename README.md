@@ -4,7 +4,7 @@ hoatzin-sizer is a Python gm/ID sizing tool for SKY130 1.8 V analog blocks. Its 
 
 ## 1 Design
 
-The central cell `tsense_core` holds the PTAT core, its OTA, the start-up branch and the reference. A beta multiplier with an 8:1 nfet pair in one p-well sets about 100 nA across RP. Cascoded pfet mirrors copy it, and the OTA drives their common gate G through a diode-connected pfet, with CB from B to VSS as the dominant pole. The OTA tail is mirrored from G through RF and CF, a low-pass filter that keeps the tail from cancelling the diode at G. The input pair's well sits on T. A chain of long pfets arms the kick device MK, which sinks current from G until the bias copy MSN shows that the core runs. The reference copy drives RR and the diode MNR, with VARM tapped from RR. Every size in sizing/tsense_core.toml comes from the sizing tool of Section 3.
+The central cell `tsense_core` holds the PTAT core, its OTA, the start-up branch and the reference. A beta multiplier with an 8:1 nfet pair in one p-well sets about 100 nA across RP. Cascoded pfet mirrors copy it, and the OTA drives their common gate G through a diode-connected pfet, with CB from B to VSS as the dominant pole. The OTA tail is mirrored from G through RF and CF, a low-pass filter that keeps the tail from cancelling the diode at G. The input pair's well sits on T. A chain of long pfets arms the kick device MK, which sinks current from G until the bias copy MSN shows that the core runs. The reference copy drives RR and the diode MNR, with VARM tapped from RR. RR is 3.5 times RP, so VREF sits near 0.69 V and stays flat with the resistor's temperature coefficient. Every size in sizing/tsense_core.toml comes from the sizing tool of Section 3.
 
 The ports of `tsense_core` are listed in the table below.
 
@@ -17,7 +17,9 @@ The ports of `tsense_core` are listed in the table below.
 | G | output | gate of the PTAT mirrors |
 | VCP | output | gate of the mirror cascodes |
 
-The block `tsense` joins `tsense_core` to the ramp, the arming comparator, the strobe, the StrongARM comparator and the logic, all drawn at transistor level. A 2/16 pfet copy of the branch current, cascoded, charges CR, four MIM units of 20 by 20 um, through the steering switch MSA. During a reset MSB takes the charging current to ground and the 0.84/0.42 nfet MSW empties CR, with a half-size dummy on the inverted pulse. The continuous-time arming comparator compares the ramp with VARM, one RR segment below VREF, and starts a current-starved ring of five stages. Each strobe lets the PMOS-input StrongARM compare the ramp with VREF. Its first "above" sets an SR latch, whose output stops the ring, starts the reset and clocks the toggle flip-flop that drives OUT. The ring stops with its clock low, which holds the StrongARM in reset. A PTAT copy charges the small capacitor CD from the latch's own output, and an nfet detector clears the latch once CD passes its threshold, so a set latch clears itself whatever set it. CD empties only once QB is high, so the clearing pulse outlasts the latch's own settling. The sizes are in sizing/tsense.toml, which the tool writes from the tables and from sizing/tsense_core.toml.
+The block `tsense` joins `tsense_core` to the ramp, the arming comparator, the strobe, the StrongARM comparator and the logic, all drawn at transistor level. A 2/16 pfet copy of the branch current, cascoded, charges CR, four MIM units of 20.7 by 20.7 um, through the steering switch MSA. During a reset MSB takes the charging current to ground and the 0.84/0.42 nfet MSW empties CR, with a half-size dummy on the inverted pulse. The continuous-time arming comparator compares the ramp with VARM, one RR segment below VREF, and starts a current-starved ring of five stages. Each strobe lets the PMOS-input StrongARM compare the ramp with VREF. Its first "above" sets an SR latch, whose output stops the ring, starts the reset and clocks the toggle flip-flop that drives OUT. The ring stops with its clock low, which holds the StrongARM in reset. A PTAT copy charges the small capacitor CD from the latch's own output, and an nfet detector clears the latch once CD passes its threshold, so a set latch clears itself whatever set it. CD empties only once QB is high, so the clearing pulse outlasts the latch's own settling. The sizes are in sizing/tsense.toml, which the tool writes from the tables and from sizing/tsense_core.toml.
+
+The period follows RP(T)/T. With P27 the period read at 27 °C on the same die, the readout of Section 3.4 turns a period into a temperature.
 
 The ports of `tsense` are listed in the table below.
 
@@ -44,15 +46,22 @@ The figures below come from `.ci/run` on a fresh clone of commit b9c142b, on the
 
 DRC, LVS and extraction pass. In that run the signoff step took 186 s and pytest 243 s of wall time on eight cores.
 
-The whole sensor runs on its schematic. The periods below come from the period bench in a `signoff run` of the work tree before this commit's change to the delay's discharge gate, which leaves the ramp alone.
+The readout's commit re-sized RR to 21 segments, and its tsense_core layout measures 80.39 by 167.50 um, 13,466 um2. The table above has not been run again on that layout.
 
-| Process | 0 °C | 27 °C | 50 °C |
-|---|---|---|---|
-| tt | 52.168 us | 47.868 us | 44.737 us |
-| ss | 53.086 us | 48.714 us | 45.540 us |
-| ff | 51.258 us | 47.023 us | 43.932 us |
+The whole sensor runs on its schematic. The figures below come from one `signoff sim` run of the trim, line and supply benches in the work tree of the readout's commit, read with the committed correction. The correction was fitted to the tt rows of that run, so they read zero, and the ss and ff rows are the test.
 
-At tt the period falls by 0.310 %/K about 27 °C, against the 0.318 %/K that the tool predicts without the resistor's temperature coefficient. In the same run the forced power-up start missed the steady period by 7.1 to 26.0 % at the six corners, because tsense_core does not settle after the VDD ramp (doc/design_review.rst, Section 7). At tt and 27 °C the comparator bench gave an arming delay of 0.273 us, an offset of -0.05 mV and a strobe of 86.5 MHz, in a run of its script outside signoff.
+| Corner | Period | Period at 27 °C | Error after trim | Line sensitivity |
+|---|---|---|---|---|
+| tt, 0 °C | 56.022 us | 47.889 us | 0.000 °C | -0.273 °C/V |
+| tt, 50 °C | 42.144 us | 47.889 us | 0.000 °C | -0.343 °C/V |
+| ss, 0 °C | 57.070 us | 48.794 us | +0.029 °C | -0.302 °C/V |
+| ss, 50 °C | 42.955 us | 48.794 us | -0.065 °C | -0.135 °C/V |
+| ff, 0 °C | 54.977 us | 46.975 us | -0.074 °C | -0.485 °C/V |
+| ff, 50 °C | 41.342 us | 46.975 us | -0.011 °C | -0.370 °C/V |
+
+The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread by +0.56 to +0.66 °C at 0 °C and -0.54 to -0.61 °C at 50 °C. In the same run the mean supply current at 27 °C was 1.855 uA at tt, 1.809 uA at ss and 1.962 uA at ff, against 5 uA. At tt the period falls by 0.580 %/K about 27 °C, against the 0.583 %/K that the tool predicts with the resistor's coefficient.
+
+In the CI run of commit 038a16e the forced power-up start missed the steady period by 4.4 to 29.6 % at the six corners, because tsense_core does not settle after the VDD ramp (doc/design_review.rst, Section 7). At tt and 27 °C the comparator bench gave an arming delay of 0.273 us, an offset of -0.05 mV and a strobe of 86.5 MHz, in a run of its script outside signoff.
 
 ## 3 Lookup tables and sizing
 
@@ -76,17 +85,23 @@ Each file holds one device, one finger width, one process and one temperature, w
 
 `python -m hoatzin.sizing TABLES KIND --l L --vds V` with two of `--gm`, `--id`, `--gm-id` and `--gm-gds` returns the width, the finger count and the predicted VGS, VDSAT, gm, gds and Cgg, interpolating in L, VDS and VSB. `--finger` picks a tabled finger width and `--max-finger` bounds it. A target outside the tables, an unknown device, or a missing or garbled table stops it with an error and no output.
 
-`make sizing` writes sizing/tsense_core.toml from the tables. It solves the ratio pair for 100 nA at tt and 27 °C and takes RP as six segments from the resistor table. It sizes the mirrors, cascodes, OTA and diodes from gm/ID targets, chooses RR as whole segments of RP's length for the flattest VREF at tt, ss and ff, and keeps the bias stack, start-up chain and capacitors as set values. `--tail 2.5e-07` gives the 0.25 uA OTA tail. The file carries the predicted operating point of every sized device and, in [core], the branch current and VREF at nine corners. Sizing the whole core took 0.44 to 0.50 s, table loading included, in the `make sizing` runs of a work tree holding the code of commit b9c142b.
+`make sizing` writes sizing/tsense_core.toml from the tables. ngspice drops the tc1 and tc2 of the kit's xhigh_po body card, so the resistor table holds the card's value at its tnom of 25 °C. The tool multiplies it by the card's law, with tc1 and tc2 read from the kit's file at the typical sheet resistance, for RP(T) at each temperature. It solves the ratio pair for 100 nA at tt and 27 °C and takes RP as six segments from the resistor table. It sizes the mirrors, cascodes, OTA and diodes from gm/ID targets, chooses RR as whole segments of RP's length for the flattest VREF at tt, ss and ff with the branch current that RP(T) sets, and keeps the bias stack, start-up chain and capacitors as set values. `--tail 2.5e-07` gives the 0.25 uA OTA tail. The file carries the predicted operating point of every sized device and, in [core], the branch current and VREF at nine corners. Sizing the whole core took 0.44 to 0.50 s, table loading included, in the `make sizing` runs of a work tree holding the code of commit b9c142b.
 
-`make check-sizing` holds the predictions against ngspice. It biases each sized device at its predicted point and compares ID and gm within 5 % and gm/ID within 3 %. It then simulates the whole core at seven corners and compares the branch current within 5 %, VREF within 1 % and the VREF slope within 0.05 mV/K. In `make check-sizing` at commit b9c142b the largest misses were 1.0 % on gm (MP1), 0.34 % on the branch current (ff, 0 °C) and 0.002 mV/K on the slope. pytest plants a table of the other device type and a doubled ID in copies of the tool, and the check fails on both.
+`make check-sizing` holds the predictions against ngspice. It biases each sized device at its predicted point and compares ID and gm within 5 % and gm/ID within 3 %. It then simulates the whole core at seven corners, with the resistor copy of Section 4 ahead of the kit, and compares the branch current within 5 %, VREF within 1 % and the VREF slope within 0.05 mV/K, and holds that slope within the tool's target of 0.1 mV/K. In a `make check-sizing` run of the work tree that added the readout, the largest misses were 1.0 % on gm (MP1, MP2, MPR) and 0.35 % on the branch current (ff, 0 °C), and VREF sloped 0.0019, 0.0023 and 0.0015 mV/K at tt, ss and ff. pytest plants a table of the other device type and a doubled ID in copies of the tool, and the check fails on both.
 
-In `make sizing` at commit b9c142b the pair's inversion coefficient at ff and 50 °C came out at 0.138, above the specification's 0.1 (architecture of the tool and of the temperature sensor, Section 2.1). It stays as a row in signoff/pending.
+With the resistor's law the branch current at ff and 50 °C rises to 113.8 nA, and the pair's inversion coefficient there comes out at 0.140, above the specification's 0.1 (architecture of the tool and of the temperature sensor, Section 2.1). It stays as a row in signoff/pending.
 
 ### 3.3 Sizing of the whole sensor
 
-`make sizing` then writes sizing/tsense.toml from the tables and the core's sizing file. In the sizing file of commit 038a16e a 2/16 pfet at the mirror's gate carries 0.506 of the branch current, 50.6 nA, which charges the ramp, the delay capacitor and the detector's load. CR is four square MIM units for a 47 us period at tt and 27 °C, with the MIM density read from the kit's parameter file. The switch's resistance at ss, 0 °C and 1.62 V comes from the nfet table, and CD is sized so that the reset lasts 1.5 times twelve of the switch's time constants there. The ring's starving devices are counted in 1 um fingers for 2 uA a stage. The StrongARM, the gates and the switches are set values. The file predicts the period at 0, 27 and 50 °C from CR, VREF, the charging current and the delay, and its slope at 27 °C.
+`make sizing` then writes sizing/tsense.toml from the tables and the core's sizing file. In the sizing file of commit 038a16e a 2/16 pfet at the mirror's gate carries 0.506 of the branch current, 50.6 nA, which charges the ramp, the delay capacitor and the detector's load. CR is four square MIM units for a 47 us period at tt and 27 °C, with the MIM density read from the kit's parameter file. With VREF at 0.69 V each unit is now 20.7 um on a side, 3.43 pF in all. The switch's resistance at ss, 0 °C and 1.62 V comes from the nfet table, and CD is sized so that the reset lasts 1.5 times twelve of the switch's time constants there. The ring's starving devices are counted in 1 um fingers for 2 uA a stage. The StrongARM, the gates and the switches are set values. The file predicts the period at 0, 27 and 50 °C from CR, VREF, the charging current and the delay, and its slope at 27 °C. The charging current follows RP(T), so the predicted slope is -0.583 %/K, against -0.333 %/K for 1/T alone.
 
-`make check-slope` holds that prediction against the period bench of the last sign-off run at tt. The slope must agree within 25 %, with the same sign, and the period at 27 °C within 5 %.
+`make check-slope` holds that prediction against the trim bench of the last sign-off run at tt_0c and tt_50c, which read the period at 0, 27 and 50 °C. The slope must agree within 25 %, with the same sign, and the period at 27 °C within 5 %.
+
+### 3.4 Readout
+
+hoatzin/readout.py turns a period P and the period P27 read at 27 °C on the same die into a temperature. It solves P/P27 = (300.15/T) RP(T)/RP(27 °C) for T by bisection over -10 to 60 °C, with RP(T) from the card's tc1 and tc2, and refuses a ratio that no temperature in that range gives. V(S) is not proportional to T, and VGS(MNR) moves with the current, so the solved T is then corrected by a fixed polynomial of first and second order about 27 °C. The same correction serves every die and corner.
+
+`make readout` fits the correction to the trim bench of the last sign-off run at tt_0c and tt_50c, so that both read their temperature exactly, and writes sizing/readout.toml with the card's coefficients that the generator read from the kit. The tt rows of trim_error are therefore fitted, and the ss and ff rows are the test. The committed file was fitted to a `signoff sim` run of the trim bench in the work tree of the commit that added the readout.
 
 ## 4 Benches of the whole sensor
 
@@ -94,10 +109,16 @@ The benches of `tsense` run on its schematic until the block is laid out. They a
 
 | Bench | Run | Figures |
 |---|---|---|
-| period | EN rises from the operating point, one period from EN release to the end of the first reset, at 0, 27 and 50 °C in one session | period_0c_us, period_27c_us, period_50c_us |
+| trim | EN rises from the operating point, one period at 27 °C, then one at the corner's temperature in the same session | error_c, raw_error_c, period_us, period_27c_us |
+| line | one period at 27 °C and 1.8 V, then one at each of 1.62, 1.8 and 1.98 V at the corner's temperature | sensitivity_c_per_v, error_1p62_c, error_1p8_c, error_1p98_c |
+| supply | mean VDD current from EN release to the third opening of the switch, two whole periods, at 27 °C | idd_ua |
 | residue | the same start at 1.62 and 1.98 V, the ramp's voltage as the first reset ends | residue_low_mv, residue_high_mv |
 | powerup | every bistable forced until 12 us, VDD ramped from 0 V in 10 us with EN on VDD, or EN raised with VDD up; the second and third periods against a steady one | period_error_pct, forced_sr, forced_sa, forced_tff |
 | comparator | the arming comparator against VARM, by a DC sweep and by a ramp at the sensor's slope, and the ring run alone | arm_delay_us, arm_offset_mv, strobe_mhz |
+
+The trim, line and supply benches are scripts that write their own deck. ngspice drops the tc1 and tc2 that the kit's xhigh_po body carries on its card, so each deck includes, ahead of the kit, a copy of the kit's body subcircuit that `python -m hoatzin.models.xhigh_po` writes from the kit's own file at run time. The copy carries the card's law about 25 °C as a factor on r and as coefficients about 27 °C on the body's instance line, since ngspice refers an instance's coefficients to the circuit's tnom. The heads keep their own card, whose law ngspice does apply. ngspice keeps the first of two subcircuits of one name, but its parameter table keeps the last, so a second body with local parameters breaks every instance. The copy's body therefore has its own name, and only the 0p35 wrapper, whose parameters equal the kit's, is defined twice. Each run also reads a 50 um test resistor at 27 °C and at the run's temperature, or at 50 °C when that is within 10 K of 27 °C, and gives no figure unless the ratio follows the card within 0.5 %. `make models` writes the same copy to build/models/xhigh_po_tc.spice.
+
+Each reading stops just after the reset switch opens, before the next strobe window. A mismatch sample makes the three benches exit with an error, because Monte Carlo of the readings is not built (signoff/pending).
 
 A period runs from one opening of the reset switch to the next. At tt and 27 °C the reading from EN release came to 47.8688 us and the one from the first reset to the second to 47.8903 us, 21 ns apart, under two strobe periods (runs/readings.toml). The benches therefore read one ramp from EN release.
 
@@ -109,7 +130,7 @@ Each deck sets method=gear, trtol=1 and chgtol=3e-16. With ngspice's default cha
 | 100 mV, 10 MHz, 1 ns-edge square wave on VDD | 712 | 93,311 |
 | mismatch on, seed 7 | 937 | 95,961 |
 
-CI runs the period bench once a process, the residue at ss, 0 °C and at ff, 50 °C, and one forced start of the powerup bench at each corner, the latch powering up set with the StrongARM holding "above". `make powerup` runs all eight starts at the six corners.
+CI runs trim and line at the six corners, supply at 27 °C once a process, the residue at ss, 0 °C and at ff, 50 °C, and one forced start of the powerup bench at each corner, the latch powering up set with the StrongARM holding "above". `make powerup` runs all eight starts at the six corners.
 
 ## 5 Set-up and use
 
@@ -129,12 +150,15 @@ The targets are listed in the table below.
 | `make sizing` | sizing/tsense_core.toml and sizing/tsense.toml from the tables |
 | `make check-sizing` | the core's predictions against ngspice |
 | `make check-slope` | the predicted period and its slope against the last sign-off run |
+| `make readout` | sizing/readout.toml fitted to the last sign-off run's trim bench at tt |
+| `make models` | build/models/xhigh_po_tc.spice, the xhigh_po copy with the card's temperature law |
 | `make netlist` | build/netlist/tsense_core.spice and build/netlist/tsense.spice from the sizing files |
 | `make layout` | build/gds/tsense_core.gds and its floorplan report |
 | `make signoff` | netlist, layout and `signoff run signoff/tsense.toml` |
 | `make crossings` | the central cell's benches at the crossing corners, outside CI |
 | `make powerup` | all eight forced starts of the powerup bench at the six corners, outside CI |
 | `make readings` | seconds of one reading at tt and 27 °C into runs/readings.toml |
+| `make budget` | the two-core CI budget from runs/budget.toml and signoff/tsense.toml |
 | `make test` | pytest over tests/ |
 
 ## 6 Tools the project needs
@@ -149,12 +173,17 @@ The repository is laid out as shown below.
 |---|---|
 | sizing/tsense_core.toml | device sizes and predictions of the central cell, written by the sizing tool, read by the netlist writer and the layout |
 | sizing/tsense.toml | device sizes and predictions of the ramp, comparators, strobe and logic, written by the sizing tool |
-| runs/readings.toml | seconds per reading, written by `make readings` |
+| sizing/readout.toml | the readout's fixed correction and the card's coefficients, written by `make readout` |
+| runs/readings.toml | seconds per reading at tt and 27 °C, written by `make readings` |
+| runs/budget.toml | seconds of a reading for each bench and of each serial CI step, with the run that measured them |
 | hoatzin/lut | sweeps, resistor table and table reader |
-| hoatzin/sizing | sizing core, pair solve, sizing of tsense_core and tsense, checks against ngspice and the period bench |
+| hoatzin/sizing | sizing core, pair solve, sizing of tsense_core and tsense, checks against ngspice and the trim bench |
+| hoatzin/models | generator of the xhigh_po copy with the card's temperature law |
+| hoatzin/readout.py | readout of a period pair and the generator of its correction |
+| hoatzin/budget.py | two-core CI budget |
 | hoatzin/netlist | schematic writers of tsense_core and tsense |
 | hoatzin/layout | device generators and the floorplan of tsense_core |
-| benches | psrr, startup, startup_slow, period, residue and comparator decks, loop, coupling and powerup scripts, the readings timer |
+| benches | psrr, startup, startup_slow, residue and comparator decks, loop, coupling, powerup, trim, line and supply scripts with their shared reading helper, the readings timer |
 | signoff | configuration, locked limits, pending list |
 | tests | pytest, tests/cases (own inputs and the lookup tables), tests/faults (planted bugs) |
 | doc | design review |

@@ -3,13 +3,14 @@
 * comparator.sp   Arming comparator and strobe of tsense, driven alone
 * ---------------------------------------------------------------------------
 * The ramp source rises at about the slope of the sensor's own ramp, so the
-* delay is the one that the strobe window sees.  benches/comparator.py runs
+* delay is the one that the strobe window sees.  It starts 58 mV below VARM
+* at ff and 50 C and passes VARM at ss and 0 C by 6.2 us.  benches/comparator.py runs
 * this body under the whole sensor's netlist, which holds tsense_arm and
 * tsense_strobe.
 
 vsupply vdd  0 dc {vdd}
 xcore   vdd  0 vref varm g vcp tsense_core
-vramp   ramp 0 dc 0 pwl(0 0.66 10u 0.816)
+vramp   ramp 0 dc 0 pwl(0 0.6 10u 0.756)
 xarm    vdd  0 g ramp varm arm tsense_arm
 vrun    run  0 dc 0 pwl(0 0 20n 0 21n {vdd} 400n {vdd} 401n 0)
 xstrobe vdd  0 g run 0 clkb tsense_strobe
@@ -32,7 +33,7 @@ meas dc trip when v(arm)=op1.half rise=1
 
 * Fine charge tolerance: the default lets a step cross a whole ring stage.
 option method=gear trtol=1 chgtol=3e-16
-tran 0.1n 7u 0 20n
+tran 0.1n 8u 0 20n
 meas tran crossed when v(ramp)=op1.threshold rise=1
 meas tran fired when v(arm)=op1.half rise=1
 meas tran first when v(clkb)=op1.half fall=3

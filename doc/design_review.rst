@@ -410,11 +410,12 @@ before the parts took their present form.
 8 The readout with the resistor's coefficient
 =============================================
 
-The figures below come from `signoff sim` runs of the trim, line and
-supply benches on the schematic, in the work tree of the commit that added
-the readout. The readout's correction was fitted to the tt rows of the same
-trim run, so those two rows read zero by construction. The ss and ff rows
-are the test. The raw error is the reading before the fixed correction.
+The figures below come from the CI run of commit e562a82 on a clean
+clone, on the schematic. The readout's correction was fitted to the tt rows
+of a `signoff sim` run of the trim bench in the work tree of that commit,
+which gave the same periods, so those two rows read zero by construction.
+The ss and ff rows are the test. The raw error is the reading before the
+fixed correction.
 
 .. list-table::
    :header-rows: 1
@@ -463,11 +464,16 @@ read -0.135 to -0.485 °C/V against ±1 °C/V, and the supply bench 1.809 to
 1.962 uA at 27 °C against 5 uA.
 
 With MN2 cut from eight units to four in a copy of the sizing file
-(tests/faults/ratio_4to1.patch), the trim bench at tt read 73.887 us at
-0 °C and 54.180 us at 50 °C against 62.271 us at 27 °C. The readout gives
-errors of -2.373 °C and +2.093 °C, which fail the ±2 °C row by a thin
-margin, as the plan expected. The ratio_4to1 fault entry of
-signoff/tsense.toml repeats this at six corners in every sign-off run.
+(tests/faults/ratio_4to1.patch), the ratio_4to1 fault entry read -2.42 to
++2.28 °C, outside the ±2 °C row at all six corners, a thin margin as the
+plan expected. At tt the trim bench read 73.887 us at 0 °C and 54.180 us at
+50 °C against 62.271 us at 27 °C, errors of -2.373 °C and +2.093 °C.
+
+The same block simulated without the coefficient, from the trim decks of
+the `signoff sim` run at tt with the copy's include line removed, read
+52.785 us at 0 °C and 44.709 us at 50 °C against 48.118 us. The readout
+gives +10.90 °C and -9.88 °C there, so a bench that lost the copy would
+fail the row by far. Each bench run therefore checks its test resistor.
 
 The findings below came up while the readout was built.
 
@@ -506,6 +512,8 @@ The findings below came up while the readout was built.
        being the NOR of the inverted "above" and the twice inverted
        "below". With the same clock the offset then lay within one strobe
        step, -0.07 to +0.20 mV, at 1.62 and 1.98 V at every binding corner.
+       The residue runs, which had passed 25 minutes at 1.62 V, then ended
+       in under 4 minutes and met their rows.
    * - A reading that runs to a fixed end time simulates part of the next
        strobe window at 50 °C.
      - Each reading stops just after the reset switch opens, by an ngspice

@@ -32,23 +32,21 @@ The ports of `tsense` are listed in the table below.
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a fresh clone of commit b9c142b, on the netlist that Magic extracted with resistance and capacitance, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V).
+The figures below come from `.ci/run` on a fresh clone of commit e562a82, on the netlist of tsense_core that Magic extracted with resistance and capacitance, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V).
 
 | Figure | Limit | Worst | Range |
 |---|---|---|---|
-| psrr_10k | at least 40 dB | 45.5 dB at ss, 0 °C | 45.5 to 48.5 dB |
-| loop phase margin | at least 45° | 68.6° at ss, 50 °C | 68.6 to 70.3° |
-| loop gain margin | at least 10 dB | 19.1 dB at ff, 50 °C | 19.1 to 20.4 dB |
-| start-up, 10 us ramp | at most 100 us (stretch) | 65.2 us at ss, 0 °C | 52.9 to 65.2 us |
-| start-up, 10 ms ramp | at most 10.1 ms | 6.69 ms at ss, 0 °C | 6.05 to 6.69 ms |
-| coupling into B | at most 6 fF | 1.68 fF | |
-| bounding box of tsense_core | none for the cell | 80.39 by 167.43 um, 13,461 um2 | |
+| psrr_10k | at least 40 dB | 46.4 dB at ss, 0 °C | 46.4 to 49.6 dB |
+| loop phase margin | at least 45° | 68.7° at ss, 50 °C | 68.7 to 70.3° |
+| loop gain margin | at least 10 dB | 19.2 dB at ff, 50 °C | 19.2 to 20.4 dB |
+| start-up, 10 us ramp | at most 100 us (stretch) | 66.6 us at ss, 0 °C | 52.1 to 66.6 us |
+| start-up, 10 ms ramp | at most 10.1 ms | 6.68 ms at ss, 0 °C | 6.05 to 6.68 ms |
+| coupling into B | at most 6 fF | 1.74 fF | |
+| bounding box of tsense_core | none for the cell | 80.39 by 167.50 um, 13,466 um2 | |
 
-DRC, LVS and extraction pass. In that run the signoff step took 186 s and pytest 243 s of wall time on eight cores.
+DRC, LVS and extraction pass. In that run pytest took 282 s, the spec check 1,644 s and the fault check 242 s of wall time on eight cores.
 
-The readout's commit re-sized RR to 21 segments, and its tsense_core layout measures 80.39 by 167.50 um, 13,466 um2. The table above has not been run again on that layout.
-
-The whole sensor runs on its schematic. The figures below come from one `signoff sim` run of the trim, line and supply benches in the work tree of the readout's commit, read with the committed correction. The correction was fitted to the tt rows of that run, so they read zero, and the ss and ff rows are the test.
+The whole sensor runs on its schematic. The figures below come from the same CI run. The readout's correction was fitted to the tt rows of a `signoff sim` run of the trim bench in the work tree of that commit, which gave the same periods, so the tt rows read zero and the ss and ff rows are the test.
 
 | Corner | Period | Period at 27 °C | Error after trim | Line sensitivity |
 |---|---|---|---|---|
@@ -59,9 +57,9 @@ The whole sensor runs on its schematic. The figures below come from one `signoff
 | ff, 0 °C | 54.977 us | 46.975 us | -0.074 °C | -0.485 °C/V |
 | ff, 50 °C | 41.342 us | 46.975 us | -0.011 °C | -0.370 °C/V |
 
-The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread by +0.56 to +0.66 °C at 0 °C and -0.54 to -0.61 °C at 50 °C. In the same run the mean supply current at 27 °C was 1.855 uA at tt, 1.809 uA at ss and 1.962 uA at ff, against 5 uA. At tt the period falls by 0.580 %/K about 27 °C, against the 0.583 %/K that the tool predicts with the resistor's coefficient.
+The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread by +0.56 to +0.66 °C at 0 °C and -0.54 to -0.61 °C at 50 °C. In the same run the mean supply current at 27 °C was 1.855 uA at tt, 1.809 uA at ss and 1.962 uA at ff, against 5 uA. The ramp held 0.011 to 0.078 mV at the end of a reset, at 1.62 and 1.98 V at ss, 0 °C and ff, 50 °C, against ±0.1 mV. At tt the period falls by 0.580 %/K about 27 °C, against the 0.583 %/K that the tool predicts with the resistor's coefficient. With MN2 cut to four units the ratio_4to1 fault read -2.42 to +2.28 °C, outside the row at all six corners.
 
-In the CI run of commit 038a16e the forced power-up start missed the steady period by 4.4 to 29.6 % at the six corners, because tsense_core does not settle after the VDD ramp (doc/design_review.rst, Section 7). At tt and 27 °C the comparator bench gave an arming delay of 0.273 us, an offset of -0.05 mV and a strobe of 86.5 MHz, in a run of its script outside signoff.
+In the same run the forced power-up start missed the steady period by 5.5 to 29.6 % at the six corners, because tsense_core does not settle after the VDD ramp (doc/design_review.rst, Section 7). The comparator bench gave an arming delay of 0.267 to 0.282 us, an offset of -0.25 mV on its 0.5 mV sweep step and a strobe of 77.0 to 90.8 MHz at five corners. At ff and 50 °C its ramp source started above VARM, which had fallen with VREF, and gave no figure. The source now starts 60 mV lower, and a `signoff sim` of the bench at ff, 50 °C and ss, 0 °C then gave 0.263 and 0.283 us, -0.25 mV, and 93.6 and 77.0 MHz.
 
 ## 3 Lookup tables and sizing
 
@@ -87,7 +85,7 @@ Each file holds one device, one finger width, one process and one temperature, w
 
 `make sizing` writes sizing/tsense_core.toml from the tables. ngspice drops the tc1 and tc2 of the kit's xhigh_po body card, so the resistor table holds the card's value at its tnom of 25 °C. The tool multiplies it by the card's law, with tc1 and tc2 read from the kit's file at the typical sheet resistance, for RP(T) at each temperature. It solves the ratio pair for 100 nA at tt and 27 °C and takes RP as six segments from the resistor table. It sizes the mirrors, cascodes, OTA and diodes from gm/ID targets, chooses RR as whole segments of RP's length for the flattest VREF at tt, ss and ff with the branch current that RP(T) sets, and keeps the bias stack, start-up chain and capacitors as set values. `--tail 2.5e-07` gives the 0.25 uA OTA tail. The file carries the predicted operating point of every sized device and, in [core], the branch current and VREF at nine corners. Sizing the whole core took 0.44 to 0.50 s, table loading included, in the `make sizing` runs of a work tree holding the code of commit b9c142b.
 
-`make check-sizing` holds the predictions against ngspice. It biases each sized device at its predicted point and compares ID and gm within 5 % and gm/ID within 3 %. It then simulates the whole core at seven corners, with the resistor copy of Section 4 ahead of the kit, and compares the branch current within 5 %, VREF within 1 % and the VREF slope within 0.05 mV/K, and holds that slope within the tool's target of 0.1 mV/K. In a `make check-sizing` run of the work tree that added the readout, the largest misses were 1.0 % on gm (MP1, MP2, MPR) and 0.35 % on the branch current (ff, 0 °C), and VREF sloped 0.0019, 0.0023 and 0.0015 mV/K at tt, ss and ff. pytest plants a table of the other device type and a doubled ID in copies of the tool, and the check fails on both.
+`make check-sizing` holds the predictions against ngspice. It biases each sized device at its predicted point and compares ID and gm within 5 % and gm/ID within 3 %. It then simulates the whole core at seven corners, with the resistor copy of Section 4 ahead of the kit, and compares the branch current within 5 %, VREF within 1 % and the VREF slope within 0.05 mV/K, and holds that slope within the tool's target of 0.1 mV/K. In a `make check-sizing` run of the work tree of commit e562a82, the largest misses were 1.0 % on gm (MP1, MP2, MPR) and 0.35 % on the branch current (ff, 0 °C), and VREF sloped 0.0019, 0.0023 and 0.0015 mV/K at tt, ss and ff. pytest plants a table of the other device type and a doubled ID in copies of the tool, and the check fails on both.
 
 With the resistor's law the branch current at ff and 50 °C rises to 113.8 nA, and the pair's inversion coefficient there comes out at 0.140, above the specification's 0.1 (architecture of the tool and of the temperature sensor, Section 2.1). It stays as a row in signoff/pending.
 
@@ -101,7 +99,7 @@ With the resistor's law the branch current at ff and 50 °C rises to 113.8 nA, a
 
 hoatzin/readout.py turns a period P and the period P27 read at 27 °C on the same die into a temperature. It solves P/P27 = (300.15/T) RP(T)/RP(27 °C) for T by bisection over -10 to 60 °C, with RP(T) from the card's tc1 and tc2, and refuses a ratio that no temperature in that range gives. V(S) is not proportional to T, and VGS(MNR) moves with the current, so the solved T is then corrected by a fixed polynomial of first and second order about 27 °C. The same correction serves every die and corner.
 
-`make readout` fits the correction to the trim bench of the last sign-off run at tt_0c and tt_50c, so that both read their temperature exactly, and writes sizing/readout.toml with the card's coefficients that the generator read from the kit. The tt rows of trim_error are therefore fitted, and the ss and ff rows are the test. The committed file was fitted to a `signoff sim` run of the trim bench in the work tree of the commit that added the readout.
+`make readout` fits the correction to the trim bench of the last sign-off run at tt_0c and tt_50c, so that both read their temperature exactly, and writes sizing/readout.toml with the card's coefficients that the generator read from the kit. The tt rows of trim_error are therefore fitted, and the ss and ff rows are the test. The committed file was fitted to a `signoff sim` run of the trim bench in the work tree of commit e562a82.
 
 ## 4 Benches of the whole sensor
 
@@ -139,7 +137,7 @@ Two commands do all the set-up on a fresh machine. The first builds the sensor a
     make signoff
     make test
 
-Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml` and `make check-slope`, and prints signoff/pending.
+Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml` and `make check-slope`, and prints signoff/pending. Nothing in CI fails on elapsed time. The budget of the architecture's Section 10.4 is a test instead: tests/test_budget.py sums the seconds recorded in runs/budget.toml over the runs that signoff/tsense.toml asks for, on two cores, and holds the sum under 50 minutes. By the record of the CI run of commit e562a82 it comes to 18,834 s, of which the refused Monte Carlo samples of the trim row make 11,160 s, so the test is a listed miss (project:ci_budget in signoff/pending).
 
 The targets are listed in the table below.
 

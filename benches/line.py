@@ -8,9 +8,8 @@ import reading as R
 from hoatzin import readout
 from hoatzin.models import xhigh_po
 
-CORRECTION = R.ROOT / "sizing" / "readout.toml"
-SUPPLIES   = (1.62, 1.8, 1.98)
-TRIM_VDD   = 1.8
+SUPPLIES = (1.62, 1.8, 1.98)
+TRIM_VDD = 1.8
 
 
 def tag(supply):
@@ -21,9 +20,7 @@ def control(run):
     lines = R.period("27c", R.REFERENCE, TRIM_VDD)
     for supply in SUPPLIES:
         lines += R.period(tag(supply), run.celsius, supply)
-    if abs(run.celsius - R.REFERENCE) < R.PROBE_AWAY:
-        lines += R.probe("hot", R.PROBE_HOT)
-    return lines
+    return lines + R.law_probe(run)
 
 
 def sensitivity(readings):
@@ -36,15 +33,11 @@ def main():
     try:
         run = R.environment()
         law = xhigh_po.law()
-        table = readout.load(CORRECTION)
+        table = readout.load(R.CORRECTION)
         text = R.deck(run, "line: P27 at 27 C and 1.8 V, then P at 1.62, 1.8 and 1.98 V", control(run))
         log, seconds = R.simulate(run, "line", text)
-        names = ["period_27c_us", "probe_27c_ohm"] + [f"period_{tag(s)}_us" for s in SUPPLIES]
-        found = R.values(log, names + [f"probe_{tag(SUPPLIES[0])}_ohm"])
-        away = R.probe_temperature(run.celsius)
-        probe = (found[f"probe_{tag(SUPPLIES[0])}_ohm"] if away == run.celsius
-                 else R.values(log, ("probe_hot_ohm",))["probe_hot_ohm"])
-        R.check_probe(found["probe_27c_ohm"], probe, away, law)
+        R.confirm_law(log, run, tag(SUPPLIES[0]), law)
+        found = R.values(log, ["period_27c_us"] + [f"period_{tag(s)}_us" for s in SUPPLIES])
         readings = {supply: table.error(found[f"period_{tag(supply)}_us"], found["period_27c_us"], run.celsius)
                     for supply in SUPPLIES}
         slope = sensitivity(readings)

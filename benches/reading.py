@@ -18,6 +18,7 @@ from hoatzin.models import xhigh_po  # noqa: E402
 
 CELL       = "tsense"
 MODEL_COPY = "xhigh_po_tc.spice"
+CORRECTION = ROOT / "sizing" / "readout.toml"
 REFERENCE  = 27.0
 LAW_MARGIN = 0.005      # relative, of the test resistor against the card
 PROBE_AWAY = 10.0       # K from 27 C that the test resistor needs to show its law
@@ -168,6 +169,21 @@ def values(log, names):
             raise ReadingError(f"{name} = {value} is not positive")
         found[name] = value
     return found
+
+
+def law_probe(run):
+    """Control lines that read the test resistor away from 27 C when the
+    run's own temperature is too close to show the law."""
+    away = probe_temperature(run.celsius)
+    return [] if away == run.celsius else probe("away", away)
+
+
+def confirm_law(log, run, tag, law):
+    """The test resistor of a period run against its 27 C reading."""
+    away = probe_temperature(run.celsius)
+    name = f"probe_{tag}_ohm" if away == run.celsius else "probe_away_ohm"
+    found = values(log, ("probe_27c_ohm", name))
+    return check_probe(found["probe_27c_ohm"], found[name], away, law)
 
 
 def check_probe(reference_ohm, probe_ohm, celsius, law, reference=REFERENCE):

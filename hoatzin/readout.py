@@ -113,14 +113,18 @@ class Readout:
 # ---------------------------------------------------------------------------
 
 
-def load(path):
+def read_toml(path, what):
     try:
         with open(path, "rb") as handle:
-            values = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
-        raise ReadoutError(f"{path}: unreadable correction file ({error.strerror})") from None
+        raise ReadoutError(f"{path}: unreadable {what} ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
-        raise ReadoutError(f"{path}: correction file is not TOML ({error})") from None
+        raise ReadoutError(f"{path}: {what} is not TOML ({error})") from None
+
+
+def load(path):
+    values = read_toml(path, "correction file")
 
     generator = values.get("generator")
     if generator != GENERATOR:
@@ -169,16 +173,19 @@ def fit(readings, law):
 # ---------------------------------------------------------------------------
 
 
+def record(folder, celsius, period, period27, process):
+    """One trim reading, in the form that reading() takes back."""
+    (Path(folder) / "reading.toml").write_text(
+        f"celsius       = {celsius:g}\n"
+        f"period_us     = {period:.6f}\n"
+        f"period_27c_us = {period27:.6f}\n"
+        f"process       = {json.dumps(process)}\n")
+
+
 def reading(folder, celsius):
     """(celsius, period_us, period_27c_us) of one tt corner of the trim bench."""
     path = Path(folder) / "reading.toml"
-    try:
-        with open(path, "rb") as handle:
-            values = tomllib.load(handle)
-    except OSError as error:
-        raise ReadoutError(f"{path}: unreadable reading ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ReadoutError(f"{path}: reading is not TOML ({error})") from None
+    values = read_toml(path, "reading")
 
     missing = [key for key in KEYS if key not in values]
     unknown = sorted(set(values) - set(KEYS))

@@ -84,6 +84,27 @@ def test_probe_temperature(celsius, probe):
     assert R.probe_temperature(celsius) == probe
 
 
+@pytest.mark.parametrize("celsius, lines", [(0.0, 0), (50.0, 0), (27.0, 4), (20.0, 4)])
+def test_law_probe_only_near_27(tmp_path, celsius, lines):
+    assert len(R.law_probe(run_in(tmp_path, celsius=celsius))) == lines
+
+
+def test_confirm_law_reads_the_run_away_from_27(tmp_path):
+    log = (f"probe_27c_ohm = {PROBE_OHM}\nprobe_run_ohm = {PROBE_OHM * LAW.ratio(0.0)!r}\n"
+           f"probe_away_ohm = {PROBE_OHM}\n")
+    R.confirm_law(log, run_in(tmp_path, celsius=0.0), "run", LAW)
+
+
+def test_confirm_law_reads_the_extra_probe_near_27(tmp_path):
+    run = run_in(tmp_path, celsius=27.0)
+    flat = f"probe_27c_ohm = {PROBE_OHM}\nprobe_run_ohm = {PROBE_OHM}\n"
+    with pytest.raises(R.ReadingError, match="0 lines of probe_away_ohm"):
+        R.confirm_law(flat, run, "run", LAW)
+    with pytest.raises(R.ReadingError, match="did not take effect"):
+        R.confirm_law(flat + f"probe_away_ohm = {PROBE_OHM}\n", run, "run", LAW)
+    R.confirm_law(flat + f"probe_away_ohm = {PROBE_OHM * LAW.ratio(50.0)!r}\n", run, "run", LAW)
+
+
 # ---------------------------------------------------------------------------
 # Environment and deck
 # ---------------------------------------------------------------------------

@@ -222,3 +222,8 @@ def test_generator_refuses_a_garbled_reading(tmp_path, capsys, old, new, reason)
     assert R.main([str(runs), str(out)]) == 1
     assert reason in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_recorded_reading_reads_back(tmp_path):
+    R.record(tmp_path, 0.0, 56.0224, 47.8894, "tt")
+    assert R.reading(tmp_path, 0.0) == (0.0, 56.0224, 47.8894)

@@ -158,7 +158,9 @@ def solve(tables, tail_current=TAILS[0]):
     library = Library(tables)
 
     # ngspice drops the body card's tc1 and tc2, so the tables hold the
-    # card's value at its tnom; the law puts RP(T) back, heads included
+    # body at its card's tnom; the law puts RP(T) back. It scales the heads
+    # too, whose own law the tables already hold, but they are 0.2 % of a
+    # segment, so the error is under 0.02 % at 0 and 50 C
     law = xhigh_po.law()
     resistors = {(p, t): heated(resistor.load(tables, p, t), law.factor(t)) for p in PROCESSES for t in TEMPS}
     finger, length = PAIR_UNIT

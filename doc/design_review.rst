@@ -338,7 +338,7 @@ rows that now cover them on the schematic of tsense.
        intercept and the shift of VGS(MNR) with a current that follows
        RP(T).
      - The tool sizes RR/RP with RP(T) from the card's law, 21 segments of
-       RP's length (3.5 times RP). The readout adds a correction of first
+       RP's length (3.5 times RP) in the sizing file of commit e562a82. The readout adds a correction of first
        and second order, fitted once to the trim bench at tt_0c and tt_50c
        and committed in sizing/readout.toml with its generator.
      - trim_error row at six corners, the tt rows fitted and the ss and ff
@@ -466,7 +466,8 @@ read -0.135 to -0.485 °C/V against ±1 °C/V, and the supply bench 1.809 to
 With MN2 cut from eight units to four in a copy of the sizing file
 (tests/faults/ratio_4to1.patch), the ratio_4to1 fault entry read -2.42 to
 +2.28 °C, outside the ±2 °C row at all six corners, a thin margin as the
-plan expected. At tt the trim bench read 73.887 us at 0 °C and 54.180 us at
+plan expected. In a `signoff sim` of the trim bench at tt on a patched copy
+of the work tree of e562a82, it read 73.887 us at 0 °C and 54.180 us at
 50 °C against 62.271 us at 27 °C, errors of -2.373 °C and +2.093 °C.
 
 The same block simulated without the coefficient, from the trim decks of
@@ -491,9 +492,9 @@ The findings below came up while the readout was built.
      - The copy's body is named hoatzin_xhigh_po_tc, and only the 0p35
        wrapper, whose parameter list equals the kit's, is defined twice.
    * - The plan puts the card's coefficients on the body and head instance
-       lines. ngspice already applies the head card's law: a 0.5 um
-       resistor of the kit alone carried 0.0175 % less current at 0 °C
-       than at 25 °C, the share that the head card's coefficients on about
+       lines. ngspice already applies the head card's law: in an
+       operating-point run outside the benches, at tt, a 0.5 um resistor of
+       the kit alone carried 0.0175 % less current at 0 °C than at 25 °C, the share that the head card's coefficients on about
        220 ohm give.
      - The heads keep their own card. Moving the law onto their instance
        lines would refer it to 27 °C instead of the card's 25 °C.
@@ -501,19 +502,21 @@ The findings below came up while the readout was built.
        trim_error_mc row asks for 80 of them.
      - The benches exit with an error on a mismatch sample. The row stands
        in signoff/pending until Monte Carlo of the readings is built.
-   * - The first line bench run read -6.52 °C/V at ff, 50 °C, and the
-       runs at the other corners did not end within 30 minutes. At 1.62 V
+   * - The first `signoff sim` of the line bench, in the work tree before
+       the change below, read -6.52 °C/V at ff, 50 °C, and the runs at the
+       other corners did not end within 30 minutes. At 1.62 V
        the StrongARM's 2/0.5 input pair, with its gates at VREF, had so
        little overdrive that it did not resolve 20 mV within one strobe,
        and unequal loads on its outputs, an inverter on one and a NOR
        input on the other, gave it an offset of 5.6 mV at 1.8 V and 10.8 mV
-       at 1.98 V at tt, 27 °C, with an ideal clock.
+       at 1.98 V at tt, 27 °C, in ngspice runs of the StrongARM alone
+       with an ideal clock, outside the benches.
      - The input pair is 4/0.15, and each output drives one inverter, S
        being the NOR of the inverted "above" and the twice inverted
        "below". With the same clock the offset then lay within one strobe
        step, -0.07 to +0.20 mV, at 1.62 and 1.98 V at every binding corner.
-       The residue runs, which had passed 25 minutes at 1.62 V, then ended
-       in under 4 minutes and met their rows.
+       In the CI run of e562a82 the residue runs, which had passed 25
+       minutes at 1.62 V, ended in under 4 minutes and met their rows.
    * - A reading that runs to a fixed end time simulates part of the next
        strobe window at 50 °C.
      - Each reading stops just after the reset switch opens, by an ngspice

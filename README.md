@@ -4,7 +4,7 @@ hoatzin-sizer is a Python gm/ID sizing tool for SKY130 1.8 V analog blocks. Its 
 
 ## 1 Design
 
-The central cell `tsense_core` holds the PTAT core, its OTA, the start-up branch and the reference. A beta multiplier with an 8:1 nfet pair in one p-well sets about 100 nA across RP. Cascoded pfet mirrors copy it, and the OTA drives their common gate G through a diode-connected pfet, with CB from B to VSS as the dominant pole. The OTA tail is mirrored from G through RF and CF, a low-pass filter that keeps the tail from cancelling the diode at G. The input pair's well sits on T. A chain of long pfets arms the kick device MK, which sinks current from G until the bias copy MSN shows that the core runs. The reference copy drives RR and the diode MNR, with VARM tapped from RR. RR is 3.5 times RP, so VREF sits near 0.69 V and stays flat with the resistor's temperature coefficient. Every size in sizing/tsense_core.toml comes from the sizing tool of Section 3.
+The central cell `tsense_core` holds the PTAT core, its OTA, the start-up branch and the reference. A beta multiplier with an 8:1 nfet pair in one p-well sets about 100 nA across RP. Cascoded pfet mirrors copy it, and the OTA drives their common gate G through a diode-connected pfet, with CB from B to VSS as the dominant pole. The OTA tail is mirrored from G through RF and CF, a low-pass filter that keeps the tail from cancelling the diode at G. The input pair's well sits on T. A chain of long pfets arms the kick device MK, which sinks current from G until the bias copy MSN shows that the core runs. The reference copy drives RR and the diode MNR, with VARM tapped from RR. RR is 3.5 times RP, so VREF sits near 0.69 V and stays flat with the resistor's temperature coefficient (sizing file of commit e562a82). Every size in sizing/tsense_core.toml comes from the sizing tool of Section 3.
 
 The ports of `tsense_core` are listed in the table below.
 
@@ -87,11 +87,11 @@ Each file holds one device, one finger width, one process and one temperature, w
 
 `make check-sizing` holds the predictions against ngspice. It biases each sized device at its predicted point and compares ID and gm within 5 % and gm/ID within 3 %. It then simulates the whole core at seven corners, with the resistor copy of Section 4 ahead of the kit, and compares the branch current within 5 %, VREF within 1 % and the VREF slope within 0.05 mV/K, and holds that slope within the tool's target of 0.1 mV/K. In a `make check-sizing` run of the work tree of commit e562a82, the largest misses were 1.0 % on gm (MP1, MP2, MPR) and 0.35 % on the branch current (ff, 0 °C), and VREF sloped 0.0019, 0.0023 and 0.0015 mV/K at tt, ss and ff. pytest plants a table of the other device type and a doubled ID in copies of the tool, and the check fails on both.
 
-With the resistor's law the branch current at ff and 50 °C rises to 113.8 nA, and the pair's inversion coefficient there comes out at 0.140, above the specification's 0.1 (architecture of the tool and of the temperature sensor, Section 2.1). It stays as a row in signoff/pending.
+With the resistor's law the branch current at ff and 50 °C rises to 113.8 nA, and the pair's inversion coefficient there comes out at 0.140 in the sizing file of commit e562a82, above the specification's 0.1 (architecture of the tool and of the temperature sensor, Section 2.1). It stays as a row in signoff/pending.
 
 ### 3.3 Sizing of the whole sensor
 
-`make sizing` then writes sizing/tsense.toml from the tables and the core's sizing file. In the sizing file of commit 038a16e a 2/16 pfet at the mirror's gate carries 0.506 of the branch current, 50.6 nA, which charges the ramp, the delay capacitor and the detector's load. CR is four square MIM units for a 47 us period at tt and 27 °C, with the MIM density read from the kit's parameter file. With VREF at 0.69 V each unit is now 20.7 um on a side, 3.43 pF in all. The switch's resistance at ss, 0 °C and 1.62 V comes from the nfet table, and CD is sized so that the reset lasts 1.5 times twelve of the switch's time constants there. The ring's starving devices are counted in 1 um fingers for 2 uA a stage. The StrongARM, the gates and the switches are set values. The file predicts the period at 0, 27 and 50 °C from CR, VREF, the charging current and the delay, and its slope at 27 °C. The charging current follows RP(T), so the predicted slope is -0.583 %/K, against -0.333 %/K for 1/T alone.
+`make sizing` then writes sizing/tsense.toml from the tables and the core's sizing file. In the sizing file of commit 038a16e a 2/16 pfet at the mirror's gate carries 0.506 of the branch current, 50.6 nA, which charges the ramp, the delay capacitor and the detector's load. CR is four square MIM units for a 47 us period at tt and 27 °C, with the MIM density read from the kit's parameter file. With VREF at 0.69 V each unit is 20.7 um on a side, 3.43 pF in all, in the sizing file of commit e562a82. The switch's resistance at ss, 0 °C and 1.62 V comes from the nfet table, and CD is sized so that the reset lasts 1.5 times twelve of the switch's time constants there. The ring's starving devices are counted in 1 um fingers for 2 uA a stage. The StrongARM, the gates and the switches are set values. The file predicts the period at 0, 27 and 50 °C from CR, VREF, the charging current and the delay, and its slope at 27 °C. The charging current follows RP(T), so the slope predicted in the sizing file of commit e562a82 is -0.583 %/K, against -0.333 %/K for 1/T alone.
 
 `make check-slope` holds that prediction against the trim bench of the last sign-off run at tt_0c and tt_50c, which read the period at 0, 27 and 50 °C. The slope must agree within 25 %, with the same sign, and the period at 27 °C within 5 %.
 

@@ -98,6 +98,11 @@ vinj y x dc 0 ac 1
 iinj 0 x dc 0 ac 0
 .control
 set num_threads=1
+
+* the direct Newton try can overflow an xhigh_po body, which ngspice
+* reports as an error; gmin stepping converges, so the run starts there
+option noopiter
+
 ac dec {POINTS} {START_HZ} {STOP_HZ}
 let vx = v(x)
 let vy = v(y)

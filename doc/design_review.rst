@@ -217,7 +217,9 @@ project's benches that were not kept, and are fixed.
        the same deck did not repeat it.
      - The psrr, startup and startup_slow decks set option noopiter and
        start at gmin stepping. `signoff sim` of the three benches gave the
-       same psrr figures to the last digit.
+       same psrr figures to the last digit. The loop deck met the same
+       overflow at ss and 0 °C in the CI run of commit e2b7c6d and now
+       starts there too.
 
 4 Crossings of the central cell
 ===============================

@@ -523,3 +523,119 @@ The findings below came up while the readout was built.
        strobe window at 50 °C.
      - Each reading stops just after the reset switch opens, by an ngspice
        breakpoint on the reset, the ramp and the time.
+
+9 The central cell on the project's router
+==========================================
+
+The central cell was drawn again on the placement, floorplan and router
+modules. The table below sets the figures of `signoff sim` runs of each
+bench on the extracted netlist of that layout, in the work tree before its
+commit, beside those of the CI run of commit e562a82 on the channel-routed
+layout before it. Each is the worst of the six binding corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 18
+
+   * - Figure
+     - Channel-routed layout
+     - Routed layout
+   * - psrr_10k
+     - 46.4 dB
+     - 49.6 dB
+   * - loop phase margin
+     - 68.7°
+     - 70.5°
+   * - loop gain margin
+     - 19.2 dB
+     - 19.6 dB
+   * - start-up, 10 us ramp
+     - 66.6 us
+     - 63.6 us
+   * - start-up, 10 ms ramp
+     - 6.68 ms
+     - 6.73 ms
+   * - coupling into B
+     - 1.74 fF
+     - 1.47 fF
+   * - bounding box
+     - 13,466 um2
+     - 11,731 um2
+
+At the crossings of Section 4, `signoff sim` of the four benches on the
+routed layout met every row, as the table below gives beside the first
+layout's figures at commit b9c142b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 24
+
+   * - Figure
+     - First layout
+     - Routed layout
+     - Worst case on the routed layout
+   * - psrr_db
+     - 42.7 dB
+     - 45.8 dB
+     - ss, 0 °C, high resistors and capacitors
+   * - phase_margin_deg
+     - 68.2°
+     - 70.2°
+     - ff, 50 °C, low resistors and capacitors
+   * - gain_margin_db
+     - 18.2 dB
+     - 18.6 dB
+     - ff, 50 °C, low resistors and capacitors
+   * - settle_us
+     - 91.1 us
+     - 90.6 us
+     - ss, 0 °C, 1.62 V
+   * - startup_slow settle_ms
+     - 7.42 ms
+     - 7.42 ms
+     - ss, 0 °C, 1.62 V
+
+The findings below came up while the cell was drawn again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Case
+     - Fix
+   * - On a 0.5 um grid a gate pad of 0.26 by 0.37 um between two pads of
+       other nets 0.35 um away has no node of its own, so the first routed
+       core stopped with "no free grid node" on a gate pad of M1.
+     - A node also reaches a met1 pin through a via1 set into the pin and a
+       bent met2 bridge, and the nodes beside a bridge are kept from other
+       nets.
+   * - The first DRC run of the routed cell found five notches under 0.14 um
+       between a route and its own pin or bridge, where the route left the
+       access node beside them.
+     - A wire may leave an access node only where it adds no spacing fault
+       to the pin and the bridge, and a path may not end at an access whose
+       bridge passes its own net's wiring.
+   * - With RP in the island's top band, its psdm came 0.27 um from the
+       inner p-tap ring's psdm, under the 0.38 um psdm spacing.
+     - The island ends 0.6 um above its highest device.
+   * - The project's net extraction first joined every MIM's top plate to
+       its bottom plate, since the via3 array of a top plate lands on the
+       capm over the met3 plate.
+     - A via3 over capm joins met4 only.
+   * - With the quiet nets alone kept apart, psrr_10k read 42.8 dB at ss and
+       0 °C and the S reading 48.4 dB, against 57.9 dB on the channel-routed
+       layout. PB ran beside ground-side wiring, with 1.4 fF to VSS, 0.6 fF
+       to O3 and 0.6 fF to T, while PA coupled to the supply side. In ngspice
+       runs of copies of the extracted deck, outside the benches, deleting
+       PB's parasitic capacitors raised the S reading to 54.7 dB and the RR
+       reading from 42.8 to 52.9 dB. A VDD well under the supply side's
+       wiring had moved the figure by 0.2 dB only.
+     - G, PA, PB and PR form a class that the router keeps apart from the
+       quiet nets and from the ground side, as the channel-routed layout
+       kept the mirror's nets beside VDD. psrr_10k then read 49.6 dB.
+   * - signoff gives a command bench's figures only when the command reads
+       $SIGNOFF_NETLIST, and the rings bench judges the GDS.
+     - The rows deep_nwell and guard_ring stand in signoff/pending with a
+       reason that starts with "tool:". tests/test_rulecheck.py and the
+       ring_deleted and dnwell_deleted faults, whose own command is the
+       check with --require, stand in.

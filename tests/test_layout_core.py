@@ -10,12 +10,12 @@ import pytest
 
 from conftest import CASES, ROOT, SIZING
 from hoatzin.layout import layers as R
+from hoatzin.layout import router
 from hoatzin.layout import tsense_core as floorplan
 from hoatzin.netlist import tsense_core as netlist
 
 AREA_LIMIT_UM2 = 20000.0
 PROBES         = ["A", "B", "S", "RB"]
-RUN_LIMIT      = 1000    # dbu; shorter runs side by side couple too little to matter
 
 
 def draw(sizing, gds):
@@ -89,12 +89,18 @@ def test_missing_device_fails(tmp_path):
     failing(tmp_path, text[:start] + (text[end:] if end >= 0 else ""))
 
 
+def test_ratio_array_refuses_another_unit_count(tmp_path):
+    text = SIZING.read_text()
+    start = text.index("[device.MN2]")
+    failing(tmp_path, text[:start] + text[start:].replace("units = 8", "units = 4", 1))
+
+
 def test_garbled_file_fails(tmp_path):
     failing(tmp_path, (CASES / "sizing_garbled.toml").read_text())
 
 
 # ---------------------------------------------------------------------------
-# Supply coupling into the core nodes
+# Routing layers
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -102,43 +108,40 @@ def plan():
     return floorplan.generate(SIZING)
 
 
-def facing(first, second):
-    """Gap and common run of two boxes that face each other side by side, else None."""
-    gap_x = max(first.left - second.right, second.left - first.right)
-    gap_y = max(first.bottom - second.top, second.bottom - first.top)
-    run_x = min(first.right, second.right) - max(first.left, second.left)
-    run_y = min(first.top, second.top) - max(first.bottom, second.bottom)
-    if gap_x >= 0 and run_y > 0:
-        return gap_x, run_y, kdb.Box(min(first.right, second.right), max(first.bottom, second.bottom),
-                                     max(first.left, second.left), min(first.top, second.top))
-    if gap_y >= 0 and run_x > 0:
-        return gap_y, run_x, kdb.Box(max(first.left, second.left), min(first.top, second.top),
-                                     min(first.right, second.right), max(first.bottom, second.bottom))
-    return None
+def drawn(plan, name):
+    return kdb.Region(plan.top.begin_shapes_rec(plan.layout.layer(*R.LAYERS[name]))).merged()
 
 
-def test_core_nodes_stay_in_the_island_column(plan):
-    right = plan.columns[0].x1
-    for net, layer, box in plan.metal:
-        if net in floorplan.CORE:
-            assert box.right <= right, f"{net} {layer} reaches x = {box.right / 1000} um"
+def test_upper_metals_carry_only_the_capacitor_plates(plan):
+    capacitors = kdb.Region()
+    for item in plan.items():
+        if item.kind == "mim":
+            x, y = item.origin()
+            capacitors.insert(item.cell.bbox().moved(x, y))
+            for _, layer, box in item.extra:
+                capacitors.insert(box.moved(x, y))
+    for name in ("met3", "met4", "met5"):
+        assert (drawn(plan, name) - capacitors).is_empty(), name
 
 
-def test_supply_side_metal_keeps_clear_of_quiet_nets(plan):
-    """met3 and met4 of a supply-side net run beside a quiet net only with a VSS wire between."""
-    clear = floorplan.METAL_SPACE + floorplan.QUIET_SPACE
-    for layer in ("met3", "met4"):
-        shapes = [(net, box) for net, drawn, box in plan.metal if drawn == layer]
-        ground = kdb.Region([box for net, box in shapes if net == "VSS"])
-        for net, box in shapes:
-            if floorplan.rank(net) != 0:
-                continue
-            for other, near in shapes:
-                side = facing(box, near) if floorplan.rank(other) == 3 else None
-                if side is None or side[0] >= clear or side[1] < RUN_LIMIT:
-                    continue
-                shielded = not (ground & kdb.Region(side[2])).is_empty()
-                assert shielded, f"{layer} {net} {side[0] / 1000} um beside {other} at {box.center()}"
+def test_every_net_is_routed_on_the_lower_metals(plan):
+    routed = {net for net, layer, _ in plan.metal if layer in router.LAYERS}
+    for net in set(netlist.PORTS) | {"A", "B", "S", "T", "O1", "O2", "O3", "N", "R", "GF", "PA", "PB", "PR"}:
+        assert net in routed, net
+
+
+def test_core_array_keeps_its_centroid(plan):
+    units = [item for item in plan.items() if item.name.startswith("U")]
+    pair = {}
+    for item in units:
+        drains = {net for net, _, _ in item.pins} - {"VSS"}
+        code = "MN1" if drains == {"A"} else "MN2" if "B" in drains else None
+        if code:
+            x, y = item.origin()
+            pair.setdefault(code, []).append((x + item.width / 2, y))
+    centre = [sum(axis) / len(pair["MN2"]) for axis in zip(*pair["MN2"])]
+    assert len(pair["MN1"]) == 1 and len(pair["MN2"]) == 8
+    assert abs(pair["MN1"][0][0] - centre[0]) <= 5 and abs(pair["MN1"][0][1] - centre[1]) <= 5
 
 
 # ---------------------------------------------------------------------------
@@ -150,20 +153,17 @@ def test_pair_sits_in_a_well_of_its_own_tied_to_its_body(plan):
     drains = {netlist.MOS["M1"][0], netlist.MOS["M2"][0]}
     assert netlist.MOS["M2"][3] == body
 
-    def drawn(name):
-        return kdb.Region(plan.top.begin_shapes_rec(plan.layout.layer(*R.LAYERS[name]))).merged()
-
-    pairs = [item for band in plan.all_bands() for item in band.items
-             if item.kind == "pfet" and drains <= {net for net, _, _ in item.pins}]
-    assert len(pairs) == 1
-    x, y = pairs[0].origin()
-    diff = pairs[0].cell.bbox_per_layer(plan.layout.layer(*R.LAYERS["diff"]))
-    diffusion = kdb.Region(floorplan.shifted(diff, x, y))
-    well = drawn("nwell").interacting(diffusion)
+    pairs = [item for item in plan.items() if item.kind == "pfet" and item.body == body]
+    assert drains <= {net for item in pairs for net, _, _ in item.pins}
+    diffusion = kdb.Region()
+    for item in pairs:
+        x, y = item.origin()
+        diffusion.insert(item.cell.bbox_per_layer(plan.layout.layer(*R.LAYERS["diff"])).moved(x, y))
+    well = drawn(plan, "nwell").interacting(diffusion)
     assert well.count() == 1
-    assert ((drawn("diff") & well) - diffusion).is_empty()
+    assert ((drawn(plan, "diff") & well) - diffusion).is_empty()
 
-    taps = drawn("tap") & drawn("nsdm") & well
+    taps = drawn(plan, "tap") & drawn(plan, "nsdm") & well
     tied = kdb.Region([box for net, layer, box in plan.metal if layer == "met1" and net == body])
     other = kdb.Region([box for net, layer, box in plan.metal if layer == "met1" and net != body])
     assert not taps.is_empty()

@@ -32,21 +32,21 @@ The ports of `tsense` are listed in the table below.
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a fresh clone of commit e562a82, on the netlist of tsense_core that Magic extracted with resistance and capacitance, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V).
+The figures below come from `signoff sim` runs of each bench on the netlist of tsense_core that Magic extracted with resistance and capacitance from the routed layout of Section 3.5, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V), in the work tree before that layout's commit.
 
 | Figure | Limit | Worst | Range |
 |---|---|---|---|
-| psrr_10k | at least 40 dB | 46.4 dB at ss, 0 °C | 46.4 to 49.6 dB |
-| loop phase margin | at least 45° | 68.7° at ss, 50 °C | 68.7 to 70.3° |
-| loop gain margin | at least 10 dB | 19.2 dB at ff, 50 °C | 19.2 to 20.4 dB |
-| start-up, 10 us ramp | at most 100 us (stretch) | 66.6 us at ss, 0 °C | 52.1 to 66.6 us |
-| start-up, 10 ms ramp | at most 10.1 ms | 6.68 ms at ss, 0 °C | 6.05 to 6.68 ms |
-| coupling into B | at most 6 fF | 1.74 fF | |
-| bounding box of tsense_core | none for the cell | 80.39 by 167.50 um, 13,466 um2 | |
+| psrr_10k | at least 40 dB | 49.6 dB at ss, 0 °C | 49.6 to 53.4 dB |
+| loop phase margin | at least 45° | 70.5° at ss, 50 °C | 70.5 to 72.1° |
+| loop gain margin | at least 10 dB | 19.6 dB at ff, 50 °C | 19.6 to 20.7 dB |
+| start-up, 10 us ramp | at most 100 us (stretch) | 63.6 us at ss, 0 °C | 50.0 to 63.6 us |
+| start-up, 10 ms ramp | at most 10.1 ms | 6.73 ms at ss, 0 °C | 6.05 to 6.73 ms |
+| coupling into B | at most 6 fF | 1.47 fF | |
+| bounding box of tsense_core | none for the cell | 87.33 by 134.33 um, 11,731 um2 | |
 
-DRC, LVS and extraction pass. In that run pytest took 282 s, the spec check 1,644 s and the fault check 242 s of wall time on eight cores.
+DRC, LVS and extraction pass in `signoff run --only drc,lvs,pex` on the same layout. Against the channel-routed layout of commit e562a82 the psrr figure rose by 3.2 dB and the cell shrank by 13 % (doc/design_review.rst, Section 9). In the CI run of that commit pytest took 282 s, the spec check 1,644 s and the fault check 242 s of wall time on eight cores.
 
-The whole sensor runs on its schematic. The figures below come from the same CI run. The readout's correction was fitted to the tt rows of a `signoff sim` run of the trim bench in the work tree of that commit, which gave the same periods, so the tt rows read zero and the ss and ff rows are the test.
+The whole sensor runs on its schematic. The figures below come from the CI run of commit e562a82. The readout's correction was fitted to the tt rows of a `signoff sim` run of the trim bench in the work tree of that commit, which gave the same periods, so the tt rows read zero and the ss and ff rows are the test.
 
 | Corner | Period | Period at 27 °C | Error after trim | Line sensitivity |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread 
 
 In the same run the forced power-up start missed the steady period by 5.5 to 29.6 % at the six corners, because tsense_core does not settle after the VDD ramp (doc/design_review.rst, Section 7). The comparator bench gave an arming delay of 0.267 to 0.282 us, an offset of -0.25 mV on its 0.5 mV sweep step and a strobe of 77.0 to 90.8 MHz at five corners. At ff and 50 °C its ramp source started above VARM, which had fallen with VREF, and gave no figure. The source now starts 60 mV lower, and a `signoff sim` of the bench at ff, 50 °C and ss, 0 °C then gave 0.263 and 0.283 us, -0.25 mV, and 93.6 and 77.0 MHz.
 
-## 3 Lookup tables and sizing
+## 3 Lookup tables, sizing and layout
 
 ### 3.1 Tables
 
@@ -100,6 +100,26 @@ With the resistor's law the branch current at ff and 50 °C rises to 113.8 nA, a
 hoatzin/readout.py turns a period P and the period P27 read at 27 °C on the same die into a temperature. It solves P/P27 = (300.15/T) RP(T)/RP(27 °C) for T by bisection over -10 to 60 °C, with RP(T) from the card's tc1 and tc2, and refuses a ratio that no temperature in that range gives. V(S) is not proportional to T, and VGS(MNR) moves with the current, so the solved T is then corrected by a fixed polynomial of first and second order about 27 °C. The same correction serves every die and corner.
 
 `make readout` fits the correction to the trim bench of the last sign-off run at tt_0c and tt_50c, so that both read their temperature exactly, and writes sizing/readout.toml with the card's coefficients that the generator read from the kit. The tt rows of trim_error are therefore fitted, and the ss and ff rows are the test. The committed file was fitted to a `signoff sim` run of the trim bench in the work tree of commit e562a82.
+
+### 3.5 Layout of the central cell
+
+`make layout` draws tsense_core with klayout.db from its sizing file and writes build/gds/tsense_core.gds with a floorplan report beside it. hoatzin/layout/tsense_core.py only names the groups, their order and the nets, and the modules in the table below do the rest.
+
+| Module | Work |
+|---|---|
+| placement.py | common-centroid arrays and interdigitated finger rows from a pattern, refusing a pattern whose devices do not share one centroid |
+| floorplan.py | bands of device groups, the deep n-well island with its p-tap ring, n-tap ring and guard ring, tap rails, wells, and the MIM capacitors over the bands |
+| router.py | grid router on li1, met1 and met2 |
+| connectivity.py | net extraction of the drawn metal |
+| rulecheck.py | count of the deep n-well islands and of the closed p-tap rings around them |
+
+The ratio pair is a 5 by 5 common-centroid array, one band a row, with MN1 in the centre, eight MN2 units round it and sixteen dummies. RP, MSN and MK share the band above it inside the island. The column beside the island holds the other groups, packed first fit in the floorplan's order into bands 3 um apart, at the column width of least area. The mirrors, the cascodes and the OTA's pairs are interdigitated rows with end dummies. CB and CARM lie over the island and CREF over the column. A met4 tab and a via stack bring each top plate down to a met2 pad, and a via2 does the same for each bottom plate.
+
+The router lays a grid of 0.5 um pitch over the cell and draws 0.2 um wires with 0.33 um pads at vias and ends, so that routes of two nets on distinct nodes keep li1's spacing. A node near a pin reaches it by a bridge as wide as a pad, or by a via1 set into the pin and a met2 bridge, and a wire may leave that node only where it makes no notch with the pin or the bridge. The search is A* with a cost for each step, twice that against a layer's direction (met1 runs in x, met2 in y), four times on li1, and four for a via. A step near a net of a class kept apart from the route's own costs more. The floorplan keeps the quiet nets A, B, S, VREF and VARM apart from the supply side and off the pfets' wells, and the mirror's nets G, PA, PB and PR apart from the quiet nets and the ground side. A net that cannot be joined moves to the front of the order. After four tries the router stops with an error naming the net, and nothing is drawn until every net is routed. VDD and VSS are routed like the other nets, so met3 and met4 carry only the MIM plates, their tabs and their landings.
+
+After routing, the floorplan draws a VDD well under the supply side's wiring, clear of the island, the nfets, the resistors and the quiet nets, which takes that wiring's capacitance off the substrate. It then extracts the drawn metal and stops with an error when two nets touch or a net is open.
+
+`python -m hoatzin.layout.rulecheck GDS CELL` prints deep_nwell, the number of deep n-well polygons, and guard_ring, the number of them inside a closed ring of p-tap, which a cut of any width opens. An unreadable file, a missing cell or an empty one stops it with an error and no figure, and `--require` makes it fail when either count is zero. signoff/tsense.toml runs it as the rings bench, whose two rows signoff cannot measure (signoff/pending).
 
 ## 4 Benches of the whole sensor
 
@@ -151,7 +171,7 @@ The targets are listed in the table below.
 | `make readout` | sizing/readout.toml fitted to the last sign-off run's trim bench at tt |
 | `make models` | build/models/xhigh_po_tc.spice, the xhigh_po copy with the card's temperature law |
 | `make netlist` | build/netlist/tsense_core.spice and build/netlist/tsense.spice from the sizing files |
-| `make layout` | build/gds/tsense_core.gds and its floorplan report |
+| `make layout` | build/gds/tsense_core.gds and its floorplan report, placed and routed by the modules of Section 3.5 |
 | `make signoff` | netlist, layout and `signoff run signoff/tsense.toml` |
 | `make crossings` | the central cell's benches at the crossing corners, outside CI |
 | `make powerup` | all eight forced starts of the powerup bench at the six corners, outside CI |
@@ -180,8 +200,8 @@ The repository is laid out as shown below.
 | hoatzin/readout.py | readout of a period pair and the generator of its correction |
 | hoatzin/budget.py | two-core CI budget |
 | hoatzin/netlist | schematic writers of tsense_core and tsense |
-| hoatzin/layout | device generators and the floorplan of tsense_core |
-| benches | psrr, startup, startup_slow, residue and comparator decks, loop, coupling, powerup, trim, line and supply scripts with their shared reading helper, the readings timer |
+| hoatzin/layout | device generators, placement, floorplan, router, net extraction, the deep n-well and guard ring check, and the floorplan of tsense_core |
+| benches | psrr, startup, startup_slow, residue and comparator decks, loop, coupling, rings, powerup, trim, line and supply scripts with their shared reading helper, the readings timer |
 | signoff | configuration, locked limits, pending list |
 | tests | pytest, tests/cases (own inputs and the lookup tables), tests/faults (planted bugs) |
 | doc | design review |

@@ -528,10 +528,10 @@ The findings below came up while the readout was built.
 ==========================================
 
 The central cell was drawn again on the placement, floorplan and router
-modules. The table below sets the figures of `signoff sim` runs of each
-bench on the extracted netlist of that layout, in the work tree before its
-commit, beside those of the CI run of commit e562a82 on the channel-routed
-layout before it. Each is the worst of the six binding corners.
+modules. The table below sets the figures of the CI run of commit 226509b
+on the extracted netlist of that layout beside those of the CI run of
+commit e562a82 on the channel-routed layout before it. Each is the worst of
+the six binding corners.
 
 .. list-table::
    :header-rows: 1
@@ -551,7 +551,7 @@ layout before it. Each is the worst of the six binding corners.
      - 19.6 dB
    * - start-up, 10 us ramp
      - 66.6 us
-     - 63.6 us
+     - 63.8 us
    * - start-up, 10 ms ramp
      - 6.68 ms
      - 6.73 ms
@@ -563,8 +563,8 @@ layout before it. Each is the worst of the six binding corners.
      - 11,731 um2
 
 At the crossings of Section 4, `signoff sim` of the four benches on the
-routed layout met every row, as the table below gives beside the first
-layout's figures at commit b9c142b.
+routed layout, in the work tree before commit 226509b, met every row, as
+the table below gives beside the first layout's figures at commit b9c142b.
 
 .. list-table::
    :header-rows: 1
@@ -622,14 +622,15 @@ The findings below came up while the cell was drawn again.
        its bottom plate, since the via3 array of a top plate lands on the
        capm over the met3 plate.
      - A via3 over capm joins met4 only.
-   * - With the quiet nets alone kept apart, psrr_10k read 42.8 dB at ss and
-       0 °C and the S reading 48.4 dB, against 57.9 dB on the channel-routed
-       layout. PB ran beside ground-side wiring, with 1.4 fF to VSS, 0.6 fF
-       to O3 and 0.6 fF to T, while PA coupled to the supply side. In ngspice
-       runs of copies of the extracted deck, outside the benches, deleting
-       PB's parasitic capacitors raised the S reading to 54.7 dB and the RR
-       reading from 42.8 to 52.9 dB. A VDD well under the supply side's
-       wiring had moved the figure by 0.2 dB only.
+   * - With the quiet nets alone kept apart, `signoff sim` in the work tree
+       read psrr_10k at 42.8 dB at ss and 0 °C and the S reading at 48.4 dB.
+       A `signoff sim` of the channel-routed layout of commit 8ef17a4 read
+       57.9 dB at S there. PB ran beside ground-side wiring, with 1.4 fF to
+       VSS, 0.6 fF to O3 and 0.6 fF to T, while PA coupled to the supply
+       side. In ngspice runs of copies of the extracted deck, outside the
+       benches, deleting PB's parasitic capacitors raised the S reading to
+       54.7 dB and the RR reading from 42.8 to 52.9 dB. A VDD well under the
+       supply side's wiring had moved the figure by 0.2 dB only.
      - G, PA, PB and PR form a class that the router keeps apart from the
        quiet nets and from the ground side, as the channel-routed layout
        kept the mirror's nets beside VDD. psrr_10k then read 49.6 dB.

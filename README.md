@@ -32,21 +32,21 @@ The ports of `tsense` are listed in the table below.
 
 ## 2 Results
 
-The figures below come from `signoff sim` runs of each bench on the netlist of tsense_core that Magic extracted with resistance and capacitance from the routed layout of Section 3.5, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V), in the work tree before that layout's commit.
+The figures below come from `.ci/run` on a fresh clone of commit 226509b, on the netlist of tsense_core that Magic extracted with resistance and capacitance from the routed layout of Section 3.5, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V).
 
 | Figure | Limit | Worst | Range |
 |---|---|---|---|
 | psrr_10k | at least 40 dB | 49.6 dB at ss, 0 °C | 49.6 to 53.4 dB |
 | loop phase margin | at least 45° | 70.5° at ss, 50 °C | 70.5 to 72.1° |
 | loop gain margin | at least 10 dB | 19.6 dB at ff, 50 °C | 19.6 to 20.7 dB |
-| start-up, 10 us ramp | at most 100 us (stretch) | 63.6 us at ss, 0 °C | 50.0 to 63.6 us |
+| start-up, 10 us ramp | at most 100 us (stretch) | 63.8 us at ss, 0 °C | 50.0 to 63.8 us |
 | start-up, 10 ms ramp | at most 10.1 ms | 6.73 ms at ss, 0 °C | 6.05 to 6.73 ms |
 | coupling into B | at most 6 fF | 1.47 fF | |
 | bounding box of tsense_core | none for the cell | 87.33 by 134.33 um, 11,731 um2 | |
 
-DRC, LVS and extraction pass in `signoff run --only drc,lvs,pex` on the same layout. Against the channel-routed layout of commit e562a82 the psrr figure rose by 3.2 dB and the cell shrank by 13 % (doc/design_review.rst, Section 9). In the CI run of that commit pytest took 282 s, the spec check 1,644 s and the fault check 242 s of wall time on eight cores.
+DRC, LVS and extraction pass, and the ring_spacing, ring_deleted, dnwell_deleted and ratio_4to1 faults were caught. Against the channel-routed layout of commit e562a82 the psrr figure rose by 3.2 dB and the cell shrank by 13 % (doc/design_review.rst, Section 9). In that run pytest took 511 s, the spec check 3,078 s and the fault check 1,023 s of wall time on eight cores, and `.ci/run` 80 minutes in all. The fault check took 242 s in the CI run of e562a82; in this one the ratio_4to1 copy ran two simulations at a time.
 
-The whole sensor runs on its schematic. The figures below come from the CI run of commit e562a82. The readout's correction was fitted to the tt rows of a `signoff sim` run of the trim bench in the work tree of that commit, which gave the same periods, so the tt rows read zero and the ss and ff rows are the test.
+The whole sensor runs on its schematic, which this layout did not change. The figures below come from the CI run of commit e562a82. The readout's correction was fitted to the tt rows of a `signoff sim` run of the trim bench in the work tree of that commit, which gave the same periods, so the tt rows read zero and the ss and ff rows are the test.
 
 | Corner | Period | Period at 27 °C | Error after trim | Line sensitivity |
 |---|---|---|---|---|
@@ -121,6 +121,8 @@ After routing, the floorplan draws a VDD well under the supply side's wiring, cl
 
 `python -m hoatzin.layout.rulecheck GDS CELL` prints deep_nwell, the number of deep n-well polygons, and guard_ring, the number of them inside a closed ring of p-tap, which a cut of any width opens. An unreadable file, a missing cell or an empty one stops it with an error and no figure, and `--require` makes it fail when either count is zero. signoff/tsense.toml runs it as the rings bench, whose two rows signoff cannot measure (signoff/pending).
 
+Three faults in tests/faults guard the island. ring_spacing cuts a 0.1 um slot in the guard ring's tap and must fail drc. ring_deleted leaves the guard ring out and dnwell_deleted the deep n-well, and each must fail the ring check run with `--require`.
+
 ## 4 Benches of the whole sensor
 
 The benches of `tsense` run on its schematic until the block is laid out. They are listed in the table below.
@@ -157,7 +159,7 @@ Two commands do all the set-up on a fresh machine. The first builds the sensor a
     make signoff
     make test
 
-Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml` and `make check-slope`, and prints signoff/pending. Nothing in CI fails on elapsed time. The budget of the architecture's Section 10.4 is a test instead: tests/test_budget.py sums the seconds recorded in runs/budget.toml over the runs that signoff/tsense.toml asks for, on two cores, and holds the sum under 50 minutes. By the record of the CI run of commit e562a82 it comes to 18,834 s, of which the refused Monte Carlo samples of the trim row make 11,160 s, so the test is a listed miss (project:ci_budget in signoff/pending).
+Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml` and `make check-slope`, and prints signoff/pending. Nothing in CI fails on elapsed time. The budget of the architecture's Section 10.4 is a test instead: tests/test_budget.py sums the seconds recorded in runs/budget.toml over the runs that signoff/tsense.toml asks for, on two cores, and holds the sum under 50 minutes. By the records of the CI runs of commits e562a82 and 226509b it comes to 19,154 s, of which the refused Monte Carlo samples of the trim row make 11,160 s, so the test is a listed miss (project:ci_budget in signoff/pending).
 
 The targets are listed in the table below.
 

@@ -49,7 +49,7 @@ SHIELD_MARGIN  = 500     # VDD well past the shielded wiring
 SHIELD_CLEAR   = 1300    # to an nfet, resistor, quiet wire or other well: nwell.2a and margin
 EDGE           = 600     # band items from a column edge
 
-SPACE = {"li1": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}
+TRACKED = ("li1", "met1", "met2", "met3", "met4")    # layers whose shapes keep their net
 
 
 def um(value):
@@ -238,7 +238,6 @@ class Floorplan:
         cy = lower.bottom + 800
         via2 = kdb.Box(cx - 100, cy - 100, cx + 100, cy + 100)
         item.extra += [("", "via2", via2), (bottom_net, "met2", via2.enlarged(150, 150))]
-        item.pins.append((bottom_net, "met2", via2.enlarged(150, 150)))
 
         x0 = um(R.MIM_M4_INSET)
         landing = kdb.Box(x0, -MIM_VIA_DROP - MIM_VIA, x0 + MIM_VIA, -MIM_VIA_DROP)
@@ -248,7 +247,6 @@ class Floorplan:
                        (top_net, "met3", landing),
                        ("", "via3", cut), ("", "via2", cut),
                        (top_net, "met2", cut.enlarged(150, 150))]
-        item.pins.append((top_net, "met2", cut.enlarged(150, 150)))
         return item
 
     # -----------------------------------------------------------------------
@@ -371,7 +369,7 @@ class Floorplan:
 
     def draw(self, layer, box, net=None):
         self.top.shapes(D.layer_index(self.layout, layer)).insert(box)
-        if net is not None and layer in SPACE:
+        if net is not None and layer in TRACKED:
             self.metal.append((net, layer, box))
         return box
 
@@ -533,7 +531,8 @@ class Floorplan:
         return found
 
     def route(self, order):
-        pins = {net: found for net, found in self.pins().items() if len(found) > 1}
+        every = self.pins()
+        pins = {net: found for net, found in every.items() if len(found) > 1}
         area = self.top.bbox().enlarged(1000, 1000)
         wells = [box for _, box in self.wells()]
         avoid = {kind: wells for kind in self.avoid_wells}
@@ -543,7 +542,7 @@ class Floorplan:
         routes = self.router.route(pins, nets)
         self.metal += self.router.draw(self.top, routes)
         places = {net: [(layer, box.center()) for pin in found for layer, box in pin.shapes[:1]]
-                  for net, found in self.pins().items()}
+                  for net, found in every.items()}
         problems = connectivity.faults(self.top, places)
         if problems:
             raise ValueError("routed wiring is not as named:\n  " + "\n  ".join(problems[:20]))

@@ -280,17 +280,9 @@ class Router:
         """Nodes whose pads would come within spacing of the shapes, the node's own aside."""
         found = set()
         for name, box in shapes:
-            if name not in SPACE:
-                continue
-            layer = LAYERS.index(name)
-            reach = PAD + SPACE[name] - 1
-            i0 = max(0, -(-(box.left - reach - self.x0) // PITCH))
-            i1 = min(self.nx - 1, (box.right + reach - self.x0) // PITCH)
-            j0 = max(0, -(-(box.bottom - reach - self.y0) // PITCH))
-            j1 = min(self.ny - 1, (box.top + reach - self.y0) // PITCH)
-            for ix in range(i0, i1 + 1):
-                for iy in range(j0, j1 + 1):
-                    found.add((layer, ix, iy))
+            if name in SPACE:
+                layer = LAYERS.index(name)
+                found.update((layer, ix, iy) for ix, iy in self.window(box, PAD + SPACE[name] - 1))
         found.discard(node)
         return found
 
@@ -437,14 +429,11 @@ class Router:
         return routes
 
     def commit(self, net, route, live, index):
-        """Drop the ways into other nets' pins that the route now blocks, and keep every
-        later route off the nodes beside its bridges."""
+        """Drop the ways into other nets' pins that the route now blocks."""
         drawn = {}
         for layer, box in route.bridges:
             if layer in SPACE:
                 drawn.setdefault(layer, kdb.Region()).insert(box.enlarged(SPACE[layer] - 1, SPACE[layer] - 1))
-        for node in route.shadow:
-            self.free_now[node] = False
         for node in set(route.nodes) | route.shadow:
             for other, number, target in index.get(node, []):
                 if other == net or target not in live[other][number]:
@@ -479,11 +468,9 @@ class Router:
         first = entries[0]
         start = min(first, key=lambda node: (node[0] != 1, node))
         tree = {start}
-        route.use(start, first[start])
         owner[start] = net
-        exits = {start: self.exits(start, first[start])}
-        for node in first[start].shadow:
-            self.free_now[node] = False
+        exits = {}
+        self.take(route, start, first[start], exits)
         left = list(range(1, len(entries)))
         while left:
             cx = sum(node[1] for node in tree) / len(tree)
@@ -493,10 +480,7 @@ class Router:
             path = self.search(net, tree, found, owner, blocked, near, shaded, exits)
             if path is None:
                 raise RouteError(net, "no path joins all of its pins")
-            route.use(path[-1], found[path[-1]])
-            exits[path[-1]] = self.exits(path[-1], found[path[-1]])
-            for node in found[path[-1]].shadow:
-                self.free_now[node] = False
+            self.take(route, path[-1], found[path[-1]], exits)
             route.edges += list(zip(path, path[1:]))
             for node in path:
                 if node not in tree:
@@ -504,6 +488,14 @@ class Router:
                     route.nodes.append(node)
                     owner[node] = net
         return route
+
+    def take(self, route, node, access, exits):
+        """Join a pin through one of its ways in, and keep every later route, this net's
+        too, off the nodes beside its bridge."""
+        route.use(node, access)
+        exits[node] = self.exits(node, access)
+        for each in access.shadow:
+            self.free_now[each] = False
 
     # -----------------------------------------------------------------------
     # Output

@@ -17,7 +17,7 @@ PACKAGES    := klayout numpy pytest
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables tables-check sizing check-sizing check-slope readout models netlist layout signoff crossings powerup readings budget test clean
+.PHONY: all venv tables tables-check sizing check-sizing check-slope readout models netlist layout signoff crossings powerup readings offset window budget test clean
 
 all: signoff
 
@@ -92,6 +92,14 @@ powerup: $(NETLIST_TOP)
 
 readings: $(NETLIST_TOP) | venv
 	$(PYTHON) benches/readings.py $(NETLIST_TOP) runs/readings.toml
+
+offset: $(NETLIST_TOP) | venv
+	$(PYTHON) benches/offset.py $(NETLIST_TOP) runs/offset.toml --jobs 2
+
+# reads the comparator and trim benches of the last sign-off run
+window: | venv
+	$(PYTHON) -m hoatzin.sizing.window $(SIZING_TOP) build/signoff/tsense/spec/comparator runs/budget.toml \
+		runs/offset.toml --trim build/signoff/tsense/spec/trim
 
 crossings: $(NETLIST) $(GDS)
 	for bench in psrr loop startup startup_slow; do signoff sim signoff/crossings.toml $$bench || exit 1; done

@@ -2,14 +2,21 @@
 # comparator.py   Arming comparator and strobe of tsense, driven alone
 # ---------------------------------------------------------------------------
 
+import math
 import os
-import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from hoatzin.figures import printed  # noqa: E402
+
+ROOT    = Path(__file__).resolve().parents[1]
 DECK    = Path(__file__).with_name("comparator.sp")
-FIGURES = ("arm_offset_mv", "arm_delay_us", "strobe_mhz", "varm_v")
+SIZING  = ROOT / "sizing" / "tsense.toml"
+FIGURES = ("arm_offset_mv", "arm_delay_us", "strobe_mhz", "varm_v", "window_mv", "slope_mv_per_us")
 
 
 def deck(header, netlist):
@@ -20,16 +27,27 @@ def deck(header, netlist):
 
 
 def figures(log):
-    found = {}
-    for name in FIGURES:
-        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
-        if len(values) != 1:
-            raise ValueError(f"{len(values)} lines of {name}, not one")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise ValueError(f"{name} = {values[0]} is not a number") from None
-    return found
+    return {name: printed(log, name) for name in FIGURES}
+
+
+def offset_sigma(path=SIZING):
+    """Predicted sigma of the two trip points' difference, in mV."""
+    try:
+        with open(path, "rb") as handle:
+            value = tomllib.load(handle).get("predicted", {}).get("offset_difference_sigma_mv")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: unreadable sizing ({error})") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{path}: no positive offset_difference_sigma_mv under [predicted]")
+    return value
+
+
+def margin(found, sigma_mv):
+    """The window left after the arming comparator's trip and the ramp's
+    travel during its delay, in sigmas of the offset difference."""
+    travel = found["slope_mv_per_us"] * found["arm_delay_us"]
+    left = found["window_mv"] - found["arm_offset_mv"] - travel
+    return travel, left, left / sigma_mv
 
 
 def main():
@@ -47,11 +65,17 @@ def main():
         if done.returncode != 0:
             raise ValueError(f"ngspice exited with {done.returncode}, see {folder / 'comparator_ngspice.txt'}")
         found = figures(log)
+        sigma = offset_sigma()
+        travel, left, sigmas = margin(found, sigma)
     except (OSError, ValueError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    print(f"travel_mv = {travel:.4g}")
+    print(f"window_left_mv = {left:.4g}")
+    print(f"offset_difference_sigma_mv = {sigma:.4g}")
+    print(f"window_margin_sigma = {sigmas:.4g}")
     return 0
 
 

@@ -4,9 +4,10 @@
 * ---------------------------------------------------------------------------
 * The ramp source rises at about the slope of the sensor's own ramp, so the
 * delay is the one that the strobe window sees.  It starts 58 mV below VARM
-* at ff and 50 C and passes VARM at ss and 0 C by 6.2 us.  benches/comparator.py runs
-* this body under the whole sensor's netlist, which holds tsense_arm and
-* tsense_strobe.
+* at ff and 50 C and passes VARM at ss and 0 C by 6.2 us.  A copy of the
+* ramp, held off its reset, charges CR from 0.5 V and gives the corner's own
+* slope.  benches/comparator.py runs this body under the whole sensor's
+* netlist, which holds tsense_arm, tsense_strobe and tsense_ramp.
 
 vsupply vdd  0 dc {vdd}
 xcore   vdd  0 vref varm g vcp tsense_core
@@ -14,6 +15,8 @@ vramp   ramp 0 dc 0 pwl(0 0.6 10u 0.756)
 xarm    vdd  0 g ramp varm arm tsense_arm
 vrun    run  0 dc 0 pwl(0 0 20n 0 21n {vdd} 400n {vdd} 401n 0)
 xstrobe vdd  0 g run 0 clkb tsense_strobe
+xramp   vdd  0 g vcp 0 vdd charged tsense_ramp
+.ic v(charged)=0.5
 
 .control
 set num_threads=1
@@ -22,6 +25,7 @@ option noopiter
 op
 let threshold = v(varm)
 let half      = v(vdd)/2
+let window = v(vref) - v(varm)
 let low  = threshold - 0.012
 let high = threshold + 0.012
 
@@ -38,12 +42,16 @@ meas tran crossed when v(ramp)=op1.threshold rise=1
 meas tran fired when v(arm)=op1.half rise=1
 meas tran first when v(clkb)=op1.half fall=3
 meas tran last when v(clkb)=op1.half fall=13
+meas tran early find v(charged) at=2u
+meas tran late find v(charged) at=6u
 
 let arm_offset_mv = (dc1.trip - op1.threshold)*1e3
 let arm_delay_us  = (fired - crossed)*1e6
 let strobe_mhz    = 10/(last - first)*1e-6
 let varm_v        = op1.threshold
-print arm_offset_mv arm_delay_us strobe_mhz varm_v
+let window_mv     = op1.window*1e3
+let slope_mv_per_us = (late - early)/4*1e3
+print arm_offset_mv arm_delay_us strobe_mhz varm_v window_mv slope_mv_per_us
 .endc
 
 .end

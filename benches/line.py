@@ -37,7 +37,8 @@ def main():
         text = R.deck(run, "line: P27 at 27 C and 1.8 V, then P at 1.62, 1.8 and 1.98 V", control(run))
         log, seconds = R.simulate(run, "line", text)
         R.confirm_law(log, run, tag(SUPPLIES[0]), law)
-        found = R.values(log, ["period_27c_us"] + [f"period_{tag(s)}_us" for s in SUPPLIES])
+        tags = ["27c"] + [tag(supply) for supply in SUPPLIES]
+        found = R.values(log, [f"period_{name}_us" for name in tags] + [f"strobes_{name}" for name in tags])
         readings = {supply: table.error(found[f"period_{tag(supply)}_us"], found["period_27c_us"], run.celsius)
                     for supply in SUPPLIES}
         slope = sensitivity(readings)
@@ -47,6 +48,8 @@ def main():
     for supply in SUPPLIES:
         print(f"error_{tag(supply)}_c = {readings[supply]:.4f}")
     print(f"sensitivity_c_per_v = {slope:.4f}")
+    for name in tags:
+        print(f"strobes_{name} = {found[f'strobes_{name}']:.0f}")
     print(f"line: ngspice took {seconds:.0f} s for {len(SUPPLIES) + 1} readings")
     return 0
 

@@ -10,11 +10,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import reading as R  # noqa: E402
+
 CELL    = "tsense"
 RELEASE = 12e-6     # forcing switches open, and EN rises in the EN cases
 AFTER   = 12.05e-6  # openings counted after this, past the one EN release makes
 STOP    = "175u"
 MISSING = 100.0     # error printed for a case that lacks an opening
+WINDOWS = ("second", "third")
 
 # Nets that the switches hold: the SR latch, the StrongARM's outputs and
 # the toggle flip-flop's slave, each pair at opposite rails.
@@ -71,6 +76,12 @@ def measures(tag, after):
             for count in range(3)]
 
 
+def windows(index):
+    """Strobes of the second and third periods of a case."""
+    return [line for count, name in enumerate(WINDOWS, 1)
+            for line in R.strobes(f"{index}_{name}", "$half", f"open_{index}_{count - 1}", f"open_{index}_{count}")]
+
+
 def deck(header, netlist, cases, stop=STOP, steady=True, after=AFTER):
     lines = [f"* powerup: {len(cases)} forced starts of {CELL}",
              f".include \"{header}\""]
@@ -104,6 +115,7 @@ def deck(header, netlist, cases, stop=STOP, steady=True, after=AFTER):
             f"tran 0.1n {stop} 0 200n",
             f"meas tran steady_0 when v(xdut.reset)=$half fall=1 td={RELEASE - 1e-6:g}",
             f"meas tran steady_1 when v(xdut.reset)=$half fall=2 td={RELEASE - 1e-6:g}",
+            *R.strobes("steady", "$half", "steady_0", "steady_1"),
         ]
     lines += [
         "alter vforce dc = 1",
@@ -118,6 +130,7 @@ def deck(header, netlist, cases, stop=STOP, steady=True, after=AFTER):
             f"tran 0.1n {stop} 0 200n",
             *[f"meas tran held_{name}_{index} find v({PAIRS[name][0]}) at={RELEASE - 0.1e-6:g}" for name in PAIRS],
             *measures(f"open_{index}", after),
+            *windows(index),
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -142,11 +155,14 @@ def figures(log, cases, vdd, steady=None):
     """Lines of 'name = value' for the steady period and each case; a steady
     period given in seconds stands for the deck's own reading."""
     found = values(log)
-    if steady is None:
+    own = steady is None
+    if own:
         if "steady_0" not in found or "steady_1" not in found:
             raise ValueError("no steady period: the reading with nothing forced lacks an opening")
         steady = found["steady_1"] - found["steady_0"]
     out = [f"steady_us = {steady * 1e6:.5f}"]
+    if own:
+        out += strobes(log, [("steady", "steady")])
     for index, case in enumerate(cases):
         for name in PAIRS:
             held = found.get(f"held_{name}_{index}")
@@ -164,7 +180,15 @@ def figures(log, cases, vdd, steady=None):
             second, third = openings[1] - openings[0], openings[2] - openings[1]
             error = 100 * max(abs(second / steady - 1), abs(third / steady - 1))
         out.append(f"period_error_pct = {error:.4f}")
+        if None not in openings:
+            out += strobes(log, [(f"{index}_{name}", name) for name in WINDOWS])
     return out
+
+
+def strobes(log, counts):
+    """Lines of the strobe counts, given as (tag in the log, printed name)."""
+    found = R.values(log, [f"strobes_{tag}" for tag, _ in counts])
+    return [f"strobes_{name} = {found[f'strobes_{tag}']:.0f}" for tag, name in counts]
 
 
 def main(argv=None):

@@ -2,7 +2,6 @@
 # reading.py   Period readings of tsense with the resistor's coefficient
 # ---------------------------------------------------------------------------
 
-import math
 import os
 import re
 import subprocess
@@ -14,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from hoatzin.figures import FigureError, printed  # noqa: E402
 from hoatzin.models import xhigh_po  # noqa: E402
 
 CELL       = "tsense"
@@ -121,20 +121,48 @@ def probe(tag, celsius):
 
 
 def period(tag, celsius, supply, after=SETTLED):
-    """One ramp from EN release at a temperature and supply. The run stops
-    just after the reset switch opens, before the next strobe window."""
-    half = supply / 2
+    """One reading at a temperature and supply, with the test resistor."""
     return [f"option temp={celsius:g}",
             f"alter vsupply dc = {supply:g}",
             "delete all",
-            f"stop when v(xdut.reset) < {half:g} when v(xdut.ramp) < {EMPTY:g} when time > {after:g}",
+            *ramp(tag, supply / 2, after),
+            f"let probe_{tag} = -1/i(vprobe)[0]",
+            f"echo \"probe_{tag}_ohm = $&probe_{tag}\""]
+
+
+def ramp(tag, half, after=SETTLED):
+    """One ramp from EN release. The run stops just after the reset switch
+    opens, before the next strobe window."""
+    return [f"stop when v(xdut.reset) < {half:g} when v(xdut.ramp) < {EMPTY:g} when time > {after:g}",
             f"tran 0.1n {STOP} 0 200n",
             f"meas tran released when v(xdut.reset)={half:g} fall=1",
             f"meas tran opened when v(xdut.reset)={half:g} fall=2",
             f"let period_{tag} = (opened - released)*1e6",
             f"echo \"period_{tag}_us = $&period_{tag}\"",
-            f"let probe_{tag} = -1/i(vprobe)[0]",
-            f"echo \"probe_{tag}_ohm = $&probe_{tag}\""]
+            *strobes(tag, f"{half:g}", "released", "opened")]
+
+
+def strobes(tag, half, start, end):
+    """The strobes of the ramp between the measures start and end: the
+    CLKB falls from ARM's rise to the latch's set edge, the deciding one
+    counted, and their mean period."""
+    ends = "time[1,length(time)-1]"  # of each time step
+
+    # Count the falls on the samples rather than from the first periods: the
+    # ring slows by some 15 % along a window, which would add a few strobes.
+    return [f"meas tran armed_{tag} when v(xdut.arm)={half} rise=1 td=$&{start}",
+            f"meas tran latched_{tag} when v(xdut.q)={half} rise=1 td=$&armed_{tag}",
+            f"meas tran first_strobe_{tag} when v(xdut.clkb)={half} fall=1 td=$&armed_{tag}",
+            f"meas tran last_strobe_{tag} when v(xdut.clkb)={half} fall=last from=$&armed_{tag} to=$&latched_{tag}",
+            f"let high_{tag} = v(xdut.clkb) gt {half}",
+            f"let falls_{tag} = high_{tag}[0,length(time)-2] and not high_{tag}[1,length(time)-1]"
+            f" and ({ends} gt armed_{tag}) and ({ends} le latched_{tag})",
+            f"let strobes_{tag} = floor(mean(falls_{tag})*length(falls_{tag}) + 0.5)",
+            f"let strobe_ns_{tag} = (last_strobe_{tag} - first_strobe_{tag})/(strobes_{tag} - 1)*1e9",
+            f"let quantisation_pct_{tag} = strobe_ns_{tag}*1e-9/({end} - {start})*100",
+            f"echo \"strobes_{tag} = $&strobes_{tag}\"",
+            f"echo \"strobe_ns_{tag} = $&strobe_ns_{tag}\"",
+            f"echo \"quantisation_pct_{tag} = $&quantisation_pct_{tag}\""]
 
 
 # ---------------------------------------------------------------------------
@@ -158,14 +186,11 @@ def simulate(run, name, text):
 def values(log, names):
     found = {}
     for name in names:
-        lines = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
-        if len(lines) != 1:
-            raise ReadingError(f"{len(lines)} lines of {name}, not one")
         try:
-            value = float(lines[0])
-        except ValueError:
-            raise ReadingError(f"{name} = {lines[0]} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
+            value = printed(log, name)
+        except FigureError as error:
+            raise ReadingError(str(error)) from None
+        if value <= 0:
             raise ReadingError(f"{name} = {value} is not positive")
         found[name] = value
     return found

@@ -19,7 +19,7 @@ def main():
         law = xhigh_po.law()
         log, seconds = R.simulate(run, "trim", R.deck(run, "trim: P27 at 27 C, then P at the corner", control(run)))
         R.confirm_law(log, run, "run", law)
-        found = R.values(log, ("period_27c_us", "period_run_us"))
+        found = R.values(log, ("period_27c_us", "period_run_us", "strobes_27c", "strobes_run"))
         period, period27 = found["period_run_us"], found["period_27c_us"]
 
         # the readout's fit reads this, so it is written before the readout runs
@@ -35,6 +35,8 @@ def main():
     print(f"period_27c_us = {period27:.6g}")
     print(f"raw_error_c = {raw:.4f}")
     print(f"error_c = {misread:.4f}")
+    print(f"strobes_27c = {found['strobes_27c']:.0f}")
+    print(f"strobes_run = {found['strobes_run']:.0f}")
     print(f"trim: ngspice took {seconds:.0f} s for two readings")
     return 0
 

@@ -640,3 +640,197 @@ The findings below came up while the cell was drawn again.
        reason that starts with "tool:". tests/test_rulecheck.py and the
        ring_deleted and dnwell_deleted faults, whose own command is the
        check with --require, stand in.
+
+10 Review after the sensor at schematic level
+=============================================
+
+After the sensor ran at schematic level, Sections 2.3, 5.2, 10.3, 10.4,
+10.5 and 13 of the architecture were rewritten for the core's start-up cycle
+and for the cost of a reading, which lies almost all in the strobe window. A
+third review read them against the rest by reading and arithmetic, and its
+five findings were taken into the architecture. Each finding below names its
+failing case, its severity, the fix and the test or run that covers it, or
+the issue still to cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At 12 strobes a reading costs 48.4 s. Trim, line, noise, supply and
+       the faults need about 96 full readings, 4,646 s on two cores, which
+       leaves 8.5 s for each of the 160 Monte Carlo readings and nothing for
+       start-up, DRC, LVS, extraction or pytest.
+     - high
+     - Section 10.4 of the architecture gives the readings of each bench.
+       CI runs short forms that simulate the block through the ramp and
+       compose the decision from per-corner pieces on the same strobe grid.
+       The trim bench keeps full readings at six corners, each short form
+       is held against a full reading at one point, and the full forms are
+       make targets.
+     - The plan in runs/budget.toml prices every row of the configuration
+       at its readings, runs and form, and `make budget` prints its sum
+       beside the recorded one. test_signoff_plan_within_budget in
+       tests/test_budget.py holds the plan under 50 minutes and is a listed
+       miss (project:ci_budget) while the sum is over. The short forms come
+       with the issue "Short forms of the period readings, Monte Carlo of
+       the trimmed error", and are not built yet.
+   * - 15
+     - A Monte Carlo short form that still simulates the strobe train for
+       the delay keeps the costly part. The ramp is 322 of about 3,400
+       points at 12 strobes, so a reading costs at least 38 s, and the 160
+       readings take 51 minutes on two cores.
+     - high
+     - The deciding strobe's time is composed from the arming delay at the
+       sample's slope, a ring-only run and a single-strobe bisection of the
+       StrongARM's trip point, as Section 10.5 of the architecture gives.
+     - The short form of that issue and its agreement test against full
+       readings of the same samples. Neither is built yet, and the
+       trim_error_mc row stands in signoff/pending.
+   * - 16
+     - At q = 0.05 % one strobe is 0.089 °C at 50 °C. A short form that
+       does not quantise fails a 0.05 °C check against a full reading with
+       a probability of 0.15 to 0.19 each time, and one step across the line
+       sweep is 0.25 °C/V against the 0.18 °C/V budgeted.
+     - medium
+     - Short forms quantise on the same grid and must agree in strobe
+       index. A crossing within a tenth of a strobe of an edge may differ by
+       one strobe and is named. q stays at or under 0.036 % unless the line
+       budget is re-split with measured terms.
+     - The line_sensitivity row, met on the schematic at six corners in the
+       CI run of 226509b with a worst case of -0.4849 °C/V. The agreement
+       tests of the short forms are not built yet.
+   * - 17
+     - The noise bench came after the Monte Carlo step in the order of
+       work, and a ramp with the wave on VDD has about 940 edges, at least
+       1,880 points. A budget test at that step had to fail for the missing
+       record or leave the bench out.
+     - medium
+     - The arming-window step records one reading with the wave on. The
+       budget is measured again on the extracted block before the
+       whole-block step closes.
+     - The plan in runs/budget.toml must name every row of the
+       configuration, and test_plan_without_a_row_fails in
+       tests/test_budget.py holds it to that. The plan prices the
+       noise_shift row at its six corners ahead of its bench, with the
+       wave's cost from the quiet and square readings of runs/readings.toml.
+       The measurement on the extracted block waits for the whole block's
+       layout, and the short forms come with the same issue.
+   * - 18
+     - VREF - VARM scales with V(S) and is 0.918 of its 27 °C value at
+       0 °C, while the arming travel stays near 4.2 mV. A window of 4.2
+       plus 4.0 mV at 27 °C leaves 3.3 mV after the delay at 0 °C, 3.3
+       sigma, and `make mc500` then meets a sample that the arming
+       comparator decides with a probability of about 20 %.
+     - low
+     - The window is sized at 0 °C on the slowest corner, as Section 5.2 of
+       the architecture gives.
+     - The arm_window row on the comparator bench's window margin in sigma
+       at six corners, which the window of one segment misses by far
+       (Section 11). The trim_error_mc row is not built yet.
+
+11 Arming window against mismatch
+=================================
+
+The arming window is the drop across one segment of RR, 10.02 mV at 0 °C
+and 11.74 mV at 50 °C. Section 5.2 of the architecture asks it to hold the
+ramp's travel during the arming delay plus four sigmas of the difference
+between the two comparators' trip points. The sizing tool now predicts
+both sigmas from the kit's mismatch models, and runs/offset.toml holds a
+Monte Carlo of 20 seeds at tt and 27 °C against them, as the table below
+gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14
+
+   * - Comparator
+     - Predicted sigma
+     - Monte Carlo sigma
+     - Monte Carlo mean
+   * - arming comparator
+     - 18.67 mV
+     - 13.45 mV
+     - -3.18 mV
+   * - StrongARM
+     - 10.69 mV
+     - 10.62 mV
+     - -3.70 mV
+
+The arming comparator's 1/0.5 pair is written with two fingers, which the
+kit draws as one device of 0.5 um2, and its 0.5/1 mirror adds about as
+much again. The StrongARM's 4/0.15 pair alone accounts for its sigma.
+With either comparator, the window holds a third of a sigma.
+
+Larger StrongARM pairs were tried on copies of the netlist with
+``benches/offset.py --change``, each with the latch's four devices at 1/0.15
+and the tail at 8/0.15. A larger pair kicks VREF harder than the ramp,
+since CR is 3.43 pF and VREF carries about 1 pF, so the attempts that
+decided added a 35 um MIM on VREF to match CR. The records are in
+runs/attempts. The decision time below is the slower of the two
+decisions 0.1 mV either side of the nominal trip, from the clock's fall,
+at tt, 27 °C and 1.8 V, while the evaluating half of a strobe lasts 5.3
+to 6.5 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 14 12 26
+
+   * - Pair
+     - MIM on VREF
+     - Monte Carlo sigma
+     - Pair's predicted sigma
+     - Decision
+     - Outcome
+   * - 4/0.15, the design
+     - none
+     - 10.62 mV
+     - 10.69 mV
+     - 0.34 ns
+     - decides at once, far too imprecise
+   * - 14/1
+     - 35 um
+     - 2.43 mV
+     - 2.21 mV
+     - 1.99 ns
+     - decides within a strobe
+   * - 14/2
+     - 35 um
+     - 1.89 mV
+     - 1.57 mV
+     - 4.71 ns
+     - decides within the strobe at tt, not run at other corners
+   * - 14/4
+     - 35 um
+     - none
+     - 1.11 mV
+     - none
+     - no decision 5.4 ns into the evaluation at up to 60 mV
+   * - 16/2
+     - none
+     - none
+     - 1.46 mV
+     - none
+     - the kick holds VREF above the ramp, no decision
+
+Even the 14/2 pair beside an ideal arming comparator needs 4 x 1.89 plus
+3.76 mV of travel, 11.3 mV, at ss and 0 °C, more than the 10.02 mV that
+one segment gives. Two segments would hold it, but they double the
+strobes of a reading, where the reading was to become three times
+cheaper. With q at 0.036 % a reading of a third of 176 s allows about 15
+strobes, so the window left after the travel may be 3.7 mV and the
+offset difference at most 0.9 mV. A StrongARM alone at these sizes and
+currents does not reach that, so the four-sigma window and the cheaper
+reading need a change to Section 5.2 of the architecture, such as a
+preamplifier ahead of the StrongARM or a comparator whose offset is
+cancelled. The arm_window row stands in signoff/pending until then.
+
+A 14/8 pair with 2/16 mirror devices in the arming comparator, run in the
+comparator deck on a copy of the netlist outside the repository, raised
+the arming delay from 0.27 to 1.6 us at tt and 27 °C, so a precise
+arming comparator also needs more tail current than the 100 nA it has.

@@ -4,7 +4,19 @@
 
 import os
 import tempfile
+import tomllib
 from pathlib import Path
+
+
+def read_toml(path, what, error=ValueError):
+    """A TOML file's tables; an unreadable or garbled file raises error."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as failure:
+        raise error(f"{path}: unreadable {what} ({failure.strerror})") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: garbled {what} ({failure})") from None
 
 
 def write_whole(out, text):

@@ -6,11 +6,11 @@ import argparse
 import json
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from numbers import Real
 from pathlib import Path
 
+from hoatzin import files
 from hoatzin.files import write_whole
 from hoatzin.models import xhigh_po
 from hoatzin.models.xhigh_po import Law, ModelError
@@ -114,13 +114,7 @@ class Readout:
 
 
 def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise ReadoutError(f"{path}: unreadable {what} ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ReadoutError(f"{path}: {what} is not TOML ({error})") from None
+    return files.read_toml(path, what, ReadoutError)
 
 
 def load(path):

@@ -56,6 +56,24 @@ source  = "case"
 """
 
 
+PLAN = """
+[plan]
+strobes        = 5
+fixed_seconds  = 10.0
+strobe_seconds = 3.2
+source         = "case"
+
+[plan.estimate]
+bisection_strobes = 14
+ring_strobes      = 1
+source            = "case"
+
+[plan.wave]
+factor = 2.0
+source = "case"
+"""
+
+
 def row(name, figure, extra=""):
     return f'\n[[spec]]\nname   = "{name}"\nfigure = "{figure}"\nmax    = 1.0\n{extra}\n'
 
@@ -68,6 +86,10 @@ def project(tmp_path, text, record=RECORD):
     (tmp_path / "signoff" / "case.toml").write_text('include = "signoff/case.limits.toml"\n' + BENCHES + text)
     (tmp_path / "runs" / "budget.toml").write_text(record)
     return tmp_path / "signoff" / "case.toml", tmp_path / "runs" / "budget.toml"
+
+
+def planned(name, form="full", readings=2, extra=""):
+    return f'\n[plan.row.{name}]\nreadings = {readings}\nform     = "{form}"\n{extra}\n'
 
 
 def counted(tmp_path, text, record=RECORD):
@@ -148,11 +170,20 @@ def test_release_fault_is_not_run_in_ci(tmp_path):
 
 @pytest.mark.parametrize("seconds, status, printed", [(996.3, 0, 3000), (996.4, 1, 3001)])
 def test_limit_holds_just_under_and_fails_just_over(tmp_path, monkeypatch, capsys, seconds, status, printed):
-    record = RECORD.replace("seconds  = 5.0", f"seconds  = {seconds}")
+    record = RECORD.replace("seconds  = 5.0", f"seconds  = {seconds}") + PLAN + planned("gain")
     project(tmp_path, row("gain", "ac.gain_db"), record)
     monkeypatch.chdir(tmp_path)
     assert B.main(["signoff/case.toml", "runs/budget.toml"]) == status
-    assert capsys.readouterr().out.splitlines()[-1] == f"budget: {printed} s of 3000 s"
+    assert capsys.readouterr().out.splitlines()[-2] == f"recorded:  {printed:>5} s of 3000 s"
+
+
+@pytest.mark.parametrize("strobes, status, printed", [(308, 0, 2998), (309, 1, 3008)])
+def test_plan_holds_just_under_and_fails_just_over(tmp_path, monkeypatch, capsys, strobes, status, printed):
+    record = RECORD + PLAN.replace("strobes        = 5", f"strobes        = {strobes}") + planned("gain")
+    project(tmp_path, row("gain", "ac.gain_db"), record)
+    monkeypatch.chdir(tmp_path)
+    assert B.main(["signoff/case.toml", "runs/budget.toml"]) == status
+    assert capsys.readouterr().out.splitlines()[-1] == f"planned:   {printed:>5} s of 3000 s"
 
 
 # ---------------------------------------------------------------------------
@@ -227,6 +258,60 @@ def test_command_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
 
 
 # ---------------------------------------------------------------------------
+# Plan
+# ---------------------------------------------------------------------------
+
+
+def plan_of(tmp_path, text, plan):
+    return B.plan(*project(tmp_path, text, RECORD + PLAN + plan), root=tmp_path)
+
+
+def test_two_row_plan_sums_by_hand(tmp_path):
+    text = row("gain", "ac.gain_db") + row("gain_mc", "ac.gain_db", 'corners = ["tt_27c"]\nsamples = 4')
+    result = plan_of(tmp_path, text, planned("gain") + planned("gain_mc", "short", extra="wave     = true"))
+
+    # full reading 10 + 5 x 3.2 = 26 s
+    # short reading with the wave (10 + 15 x 3.2) x 2.0 = 116 s
+    assert [(line.name, line.runs, line.readings, line.seconds) for line in result.lines] == [
+        ("gain", 3, 2, pytest.approx(26.0)), ("gain_mc", 4, 2, pytest.approx(116.0))]
+    assert result.total == pytest.approx((3 * 2 * 26.0 + 4 * 2 * 116.0) / 2 + 11.0)
+
+
+def test_plan_counts_shared_runs_once_and_rows_without_a_bench(tmp_path):
+    text = row("gain", "ac.gain_db") + row("phase", "ac.phase_deg") + row("shift", "noise.shift_c")
+    result = plan_of(tmp_path, text, planned("gain") + planned("phase") + planned("shift", "short", 7))
+    assert {line.name: line.runs for line in result.lines} == {"gain": 3, "phase": 0, "shift": 3}
+
+
+def test_plan_without_a_row_fails(tmp_path):
+    text = row("gain", "ac.gain_db") + row("phase", "ac.phase_deg", "stretch = true")
+    with pytest.raises(B.BudgetError, match=r"row phase of .* has no \[plan.row.NAME\]"):
+        plan_of(tmp_path, text, planned("gain"))
+
+
+@pytest.mark.parametrize("change, reason", [
+    (("strobes        = 5", 'strobes        = "52"'), "strobes = '52' is not a whole number"),
+    (("strobes        = 5", "strobes        = 5.5"), "not a whole number"),
+    (("fixed_seconds  = 10.0\n", ""), "no fixed_seconds"),
+    (("[plan.wave]\nfactor = 2.0\n", "[plan.wave]\n"), "no factor"),
+    (('form     = "full"', 'form     = "long"'), "none of full, short, recorded, none"),
+    (('form     = "full"', 'form     = "recorded"\nwave     = true'), "unknown key wave"),
+    (('readings = 2\nform     = "full"', 'readings = 1\nform     = "recorded"'), "readings = 1, and \\[bench.ac\\] records 2"),
+    (('readings = 2\nform     = "full"', 'form   = "none"\nreason = "case"'), "runs nothing, but bench ac runs in CI"),
+    (("[plan.row.gain]", "[plan.row.gains]"), "row gain of .* has no"),
+])
+def test_garbled_plan_fails(tmp_path, change, reason):
+    record = (RECORD + PLAN + planned("gain")).replace(*change, 1)
+    with pytest.raises(B.BudgetError, match=reason):
+        B.plan(*project(tmp_path, row("gain", "ac.gain_db"), record), root=tmp_path)
+
+
+def test_record_without_a_plan_fails(tmp_path):
+    with pytest.raises(B.BudgetError, match=r"no \[plan\]"):
+        B.plan(*project(tmp_path, row("gain", "ac.gain_db")), root=tmp_path)
+
+
+# ---------------------------------------------------------------------------
 # Sign-off configuration
 # ---------------------------------------------------------------------------
 
@@ -241,4 +326,19 @@ def test_committed_record_reads():
                    reason="listed miss: project:ci_budget in signoff/pending; the rows need hours on two cores")
 def test_signoff_configuration_within_budget():
     result = B.budget(ROOT / "signoff" / "tsense.toml", ROOT / "runs" / "budget.toml", root=ROOT)
+    assert result.total <= B.LIMIT_S, f"{result.total:.0f} s of {B.LIMIT_S} s"
+
+
+def test_committed_plan_prices_every_row():
+    result = B.plan(ROOT / "signoff" / "tsense.toml", ROOT / "runs" / "budget.toml", root=ROOT)
+    runs = {line.name: (line.runs, line.form) for line in result.lines}
+    assert runs["trim_error"] == (6, "full")
+    assert runs["trim_error_mc"] == (80, "short")
+    assert runs["noise_shift"] == (6, "short")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: project:ci_budget in signoff/pending; the planned short forms need hours on two cores")
+def test_signoff_plan_within_budget():
+    result = B.plan(ROOT / "signoff" / "tsense.toml", ROOT / "runs" / "budget.toml", root=ROOT)
     assert result.total <= B.LIMIT_S, f"{result.total:.0f} s of {B.LIMIT_S} s"

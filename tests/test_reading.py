@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -16,12 +17,15 @@ from hoatzin.models.xhigh_po import Law
 
 sys.path.insert(0, str(ROOT / "benches"))
 import line as L  # noqa: E402
+import powerup as P  # noqa: E402
 import reading as R  # noqa: E402
 import trim  # noqa: E402
 
 LAW       = Law(tc1=-2.47e-3, tc2=2.7e-6, tnom=25.0)
 PROBE_OHM = 1.2e5       # test resistor at 27 C
 PERIOD_27 = 46.4        # us
+STROBES   = "strobes_27c = 52\nstrobes_run = 49\n"
+TABLE     = readout.Readout(LAW, 0.012, -0.0004)
 
 
 def run_in(folder, header="header.spice", celsius=0.0):
@@ -44,7 +48,7 @@ def test_one_line_per_name_reads():
     ("period_run_us = failed\n", "is not a number"),
     ("period_run_us = 0\n", "is not positive"),
     ("period_run_us = -46.4\n", "is not positive"),
-    ("period_run_us = nan\n", "is not positive"),
+    ("period_run_us = nan\n", "is not a number"),
 ])
 def test_bad_value_fails(log, reason):
     with pytest.raises(R.ReadingError, match=reason):
@@ -167,20 +171,132 @@ def test_sensitivity_is_the_steeper_half(errors, steeper):
     assert L.sensitivity(dict(zip(L.SUPPLIES, errors))) == pytest.approx(steeper)
 
 
-def test_trim_error_by_hand(tmp_path, monkeypatch, capsys):
-    table = readout.Readout(LAW, 0.012, -0.0004)
-    period = 49.9
-    log = (f"period_27c_us = {PERIOD_27}\nprobe_27c_ohm = {PROBE_OHM}\n"
-           f"period_run_us = {period}\nprobe_run_ohm = {PROBE_OHM * LAW.ratio(0.0, 27.0)!r}\n")
+def trim_log(period, strobes=STROBES):
+    return (f"period_27c_us = {PERIOD_27}\nprobe_27c_ohm = {PROBE_OHM}\n"
+            f"period_run_us = {period}\nprobe_run_ohm = {PROBE_OHM * LAW.ratio(0.0, 27.0)!r}\n{strobes}")
+
+
+@pytest.fixture
+def trim_on(tmp_path, monkeypatch):
+    """trim on a given log instead of ngspice's."""
     monkeypatch.setattr(R, "environment", lambda: run_in(tmp_path))
     monkeypatch.setattr(R, "deck", lambda run, title, control: "")
-    monkeypatch.setattr(R, "simulate", lambda run, name, text: (log, 0.0))
     monkeypatch.setattr(xhigh_po, "law", lambda *arguments: LAW)
-    monkeypatch.setattr(readout, "load", lambda path: table)
+    monkeypatch.setattr(readout, "load", lambda path: TABLE)
 
-    assert trim.main() == 0
+    def on(log):
+        monkeypatch.setattr(R, "simulate", lambda run, name, text: (log, 0.0))
+        return trim.main()
+    return on
+
+
+def test_trim_error_by_hand(tmp_path, trim_on, capsys):
+    period = 49.9
+    assert trim_on(trim_log(period)) == 0
     printed = dict(row.split(" = ") for row in capsys.readouterr().out.splitlines() if " = " in row)
-    assert float(printed["error_c"]) == pytest.approx(table.error(period, PERIOD_27, 0.0), abs=5e-5)
+    assert float(printed["error_c"]) == pytest.approx(TABLE.error(period, PERIOD_27, 0.0), abs=5e-5)
+    assert (printed["strobes_27c"], printed["strobes_run"]) == ("52", "49")
     with open(tmp_path / "reading.toml", "rb") as handle:
         assert tomllib.load(handle) == {"celsius": 0, "period_us": period, "period_27c_us": PERIOD_27,
                                         "process": "tt"}
+
+
+@pytest.mark.parametrize("strobes, reason", [
+    ("", "0 lines of strobes_27c"),
+    ("strobes_27c = 52\n", "0 lines of strobes_run"),
+    ("strobes_27c = nan\nstrobes_run = 49\n", "strobes_27c = nan is not a number"),
+    ("strobes_27c = \nstrobes_run = 49\n", "0 lines of strobes_27c"),
+])
+def test_trim_without_its_strobes_fails(trim_on, capsys, strobes, reason):
+    assert trim_on(trim_log(49.9, strobes)) == 1
+    assert reason in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Strobes
+# ---------------------------------------------------------------------------
+
+
+def test_period_measures_its_strobes():
+    lines = R.period("27c", 27.0, 1.8)
+    for measure in ("armed_27c when v(xdut.arm)=0.9 rise=1 td=$&released",
+                    "latched_27c when v(xdut.q)=0.9 rise=1 td=$&armed_27c",
+                    "first_strobe_27c when v(xdut.clkb)=0.9 fall=1 td=$&armed_27c",
+                    "last_strobe_27c when v(xdut.clkb)=0.9 fall=last from=$&armed_27c to=$&latched_27c"):
+        assert f"meas tran {measure}" in lines
+    for name in ("strobes_27c", "strobe_ns_27c", "quantisation_pct_27c"):
+        assert f"echo \"{name} = $&{name}\"" in lines
+
+
+def slowing_ring(count=52, first=2.3e-6, period=11e-9, slowing=0.03e-9):
+    """CLKB fall times of a ring that slows by a fixed step each strobe."""
+    falls = [first]
+    for index in range(count - 1):
+        falls.append(falls[-1] + period + index * slowing)
+    return falls
+
+
+def strobe_deck(falls, latched, opened):
+    """ARM at 2 us, CLKB falling at the given times, the latch set at
+    `latched` and the switch released at 1 us and opened at `opened`."""
+    edges = [(0.0, 1.8)]
+    for fall, following in zip(falls, falls[1:] + [falls[-1] + 10e-9]):
+        rise = (fall + following) / 2
+        edges += [(fall - 0.5e-9, 1.8), (fall + 0.5e-9, 0.0), (rise - 0.5e-9, 0.0), (rise + 0.5e-9, 1.8)]
+    clkb = "\n".join(f"+ {time:.6e} {volts:g}" for time, volts in edges)
+    return "\n".join([
+        "* strobe count",
+        ".subckt tsense vdd vss en out",
+        "varm   arm   0 pwl(0 0 2u 0 2.001u 1.8)",
+        f"vq     q     0 pwl(0 0 {latched:.6e} 0 {latched + 1e-9:.6e} 1.8)",
+        f"vreset reset 0 pwl(0 1.8 1u 1.8 1.001u 0 {latched:.6e} 0 {latched + 1e-9:.6e} 1.8 "
+        f"{opened:.6e} 1.8 {opened + 1e-9:.6e} 0)",
+        "vclkb  clkb  0 pwl(",
+        clkb,
+        "+ )",
+        ".ends",
+        "xdut vdd 0 en out tsense",
+        ".control",
+        f"tran 0.1n {opened + 0.5e-6:.6e}",
+        "meas tran released when v(xdut.reset)=0.9 fall=1",
+        "meas tran opened when v(xdut.reset)=0.9 fall=2",
+        *R.strobes("run", "0.9", "released", "opened"),
+        ".endc",
+        ".end",
+        ""])
+
+
+# The ring slows some 15 % over a window, so an estimate from its first
+# periods overstates the count; the set edge follows the deciding fall.
+@pytest.mark.parametrize("after, strobes", [(1e-9, 52), (-1e-9, 51)])
+def test_strobe_count_on_a_slowing_ring(tmp_path, simulator, after, strobes):
+    falls = slowing_ring()
+    latched = falls[51] + after
+    opened = 4e-6
+    (tmp_path / "strobes.sp").write_text(strobe_deck(falls, latched, opened))
+    done = subprocess.run(["ngspice", "-b", "strobes.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = R.values(done.stdout + done.stderr, ("strobes_run", "strobe_ns_run", "quantisation_pct_run"))
+    mean = (falls[strobes - 1] - falls[0]) / (strobes - 1)
+    assert found["strobes_run"] == strobes
+    assert found["strobe_ns_run"] == pytest.approx(mean * 1e9, rel=1e-4)
+    assert found["quantisation_pct_run"] == pytest.approx(mean / (opened - 1.0005e-6) * 100, rel=1e-3)
+
+
+def test_powerup_prints_the_strobes_of_each_window():
+    case = P.LOCKUP[0]
+    log = ("steady_0 = 1.2e-05\nsteady_1 = 5.98e-05\nstrobes_steady = 52\n"
+           "held_sr_0 = 1.8\nheld_sa_0 = 1.8\nheld_tff_0 = 1.8\n"
+           "open_0_0 = 1.21e-05\nopen_0_1 = 5.99e-05\nopen_0_2 = 1.077e-04\n"
+           "strobes_0_second = 52\nstrobes_0_third = 51\n")
+    lines = P.figures(log, [case], 1.8)
+    assert [line for line in lines if line.startswith("strobes_")] == [
+        "strobes_steady = 52", "strobes_second = 52", "strobes_third = 51"]
+    with pytest.raises(R.ReadingError, match="0 lines of strobes_0_third"):
+        P.figures(log.replace("strobes_0_third = 51\n", ""), [case], 1.8)
+
+
+def test_powerup_case_without_its_openings_has_no_strobes():
+    log = "held_sr_0 = 1.8\nheld_sa_0 = 1.8\nheld_tff_0 = 1.8\nopen_0_0 = 1.21e-05\n"
+    lines = P.figures(log, P.LOCKUP, 1.8, steady=46e-6)
+    assert f"period_error_pct = {P.MISSING:.4f}" in lines
+    assert not [line for line in lines if line.startswith("strobes_")]

@@ -150,7 +150,7 @@ def test_correction_file_loads(tmp_path):
     ("tc1  = -2.47e-3", 'tc1  = "-2.47e-3"', "tc1 = '-2.47e-3' is not a number"),
     ("first  = 0.012", "first  = true", "first = True is not a number"),
     ("first  = 0.012", "first  = nan", "first = nan is not a number"),
-    ("[correction]", "[correction", "not TOML"),
+    ("[correction]", "[correction", "garbled"),
     ('"hoatzin.readout"', '"hoatzin.sizing.tsense"', "generator 'hoatzin.sizing.tsense'"),
     ('generator = "hoatzin.readout"\n', "", "generator None"),
 ])
@@ -213,7 +213,7 @@ def test_generator_refuses_a_missing_corner(tmp_path, capsys):
     ("period_us     = ", "period_ms     = ", "missing keys ['period_us'], unknown keys ['period_ms']"),
     ('process       = "tt"\n', "", "missing keys ['process']"),
     ("celsius       = 50.0", "celsius       = 0.0", "not the 50 C of corner tt_50c"),
-    ("celsius       = 50.0", "celsius       = fifty", "not TOML"),
+    ("celsius       = 50.0", "celsius       = fifty", "garbled"),
 ])
 def test_generator_refuses_a_garbled_reading(tmp_path, capsys, old, new, reason):
     runs, out = trim_folder(tmp_path), tmp_path / "readout.toml"

@@ -56,6 +56,26 @@ def test_dummy_is_half_the_switch(fresh):
     assert ramp["MDM"]["l"] == ramp["MSW"]["l"]
 
 
+def test_offsets_from_the_kit(fresh):
+    sizing = tomllib.loads(fresh.read_text())
+    predicted, strongarm = sizing["predicted"], sizing["part"]["strongarm"]
+    pair = 5.856e-3 / (strongarm["M1"]["w"] * strongarm["M1"]["l"]) ** 0.5
+    assert predicted["strongarm_offset_sigma_mv"] == pytest.approx(2 ** 0.5 * pair * 1e3, rel=1e-3)
+    arm = sizing["part"]["arm"]["M1"]
+    alone = 2 ** 0.5 * 5.856e-3 / (arm["w"] * arm["l"]) ** 0.5 * 1e3
+    assert predicted["arm_offset_sigma_mv"] > alone
+    difference = (predicted["arm_offset_sigma_mv"] ** 2 + predicted["strongarm_offset_sigma_mv"] ** 2) ** 0.5
+    assert predicted["offset_difference_sigma_mv"] == pytest.approx(difference, rel=1e-4)
+
+
+def test_window_follows_the_source_voltage(fresh):
+    predicted = tomllib.loads(fresh.read_text())["predicted"]
+    core = tomllib.loads(SIZING.read_text())["core"]
+    assert predicted["window_tt_27c_mv"] == pytest.approx((core["vref_v"] - core["varm_v"]) * 1e3, rel=2e-3)
+    assert predicted["window_ss_0c_mv"] / predicted["window_tt_27c_mv"] == pytest.approx(0.918, abs=0.01)
+    assert predicted["window_ff_0c_mv"] < predicted["window_tt_27c_mv"] < predicted["window_ff_50c_mv"]
+
+
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
@@ -82,6 +102,16 @@ def test_core_without_currents_fails(tmp_path):
     path = tmp_path / "core.toml"
     path.write_text(text.replace("current_tt_50c_na", "current_xx_50c_na"))
     with pytest.raises(SizingError, match="lacks the branch currents"):
+        T.load_core(path)
+
+
+@pytest.mark.parametrize("tap", ["tap      = 0", "tap      = 1.5", "tap      = \"1\""])
+def test_core_without_a_whole_tap_fails(tmp_path, tap):
+    text = SIZING.read_text()
+    assert "tap      = 1\n" in text
+    path = tmp_path / "core.toml"
+    path.write_text(text.replace("tap      = 1\n", tap + "\n"))
+    with pytest.raises(SizingError, match="no tap"):
         T.load_core(path)
 
 

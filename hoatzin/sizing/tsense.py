@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import re
 import sys
 import textwrap
@@ -12,8 +13,9 @@ from pathlib import Path
 
 from hoatzin.lut.table import Library, TableError, model_library
 from hoatzin.sizing.core import SizingError, operate
+from hoatzin.sizing.mismatch import MismatchError, offset_sigma
 from hoatzin.sizing.pair import diode
-from hoatzin.sizing.tsense_core import save, table
+from hoatzin.sizing.tsense_core import RP_SEGMENTS, save, table
 
 # ---------------------------------------------------------------------------
 # Targets
@@ -36,6 +38,7 @@ STARVE_N      = ("nfet", 1.0, 0.5)
 STARVE_P      = ("pfet", 1.0, 0.5)
 BIAS_DIODE    = 4.0                   # length of the ring's bias diodes, 1 um fingers
 INPUT         = ("pfet", 1.0, 0.5, 2)
+WINDOW_SIGMAS = 4.0                   # offset difference the arming window must hold
 
 # devices the tables do not size: switches, cascodes, latches and gates,
 # checked by the period, power-up and comparator benches
@@ -197,6 +200,9 @@ def solve(core, tables, models):
     parts["arm"]["M1"] = mos(kind, finger, length, fingers)
     parts["arm"]["M2"] = mos(kind, finger, length, fingers)
 
+    # trip-point offsets from the kit's mismatch models
+    arm_sigma, strongarm_sigma = offsets(library, parts, tail.id / 2, models)
+
     # ring: bias diodes, then starving devices for the stage current
     nb = diode(library, "nfet", BIAS_DIODE, 1.0, 1, "tt", 27, tail.id)
     pb = diode(library, "pfet", BIAS_DIODE, 1.0, 1, "tt", 27, tail.id)
@@ -226,11 +232,60 @@ def solve(core, tables, models):
         "starve_header_ua":    operate(library, STARVE_P[0], STARVE_P[2], STARVE_P[1], header,
                                        "tt", 27, vds=0.3, vgs=pb.vgs).id * 1e6,
         "period_slope_pct_per_k": slope,
+        "arm_offset_sigma_mv":       arm_sigma * 1e3,
+        "strongarm_offset_sigma_mv": strongarm_sigma * 1e3,
+        "offset_difference_sigma_mv": math.hypot(arm_sigma, strongarm_sigma) * 1e3,
+        "window_sigmas":             WINDOW_SIGMAS,
     })
+    for process, temp in WINDOW_CORNERS:
+        predicted[f"window_{process}_{temp}c_mv"] = window(core, process, temp) * 1e3
     for temp in TEMPS:
         predicted[f"delay_tt_{temp}c_ns"] = delays[temp] * 1e9
         predicted[f"period_tt_{temp}c_us"] = periods[temp] * 1e6
     return parts, predicted
+
+
+# ---------------------------------------------------------------------------
+# Arming window
+# ---------------------------------------------------------------------------
+
+WINDOW_CORNERS = [(process, temp) for process in ("tt", "ss", "ff") for temp in TEMPS]
+
+
+def gm_id_at(library, size, current):
+    """gm/ID of one instance at its current, from the 1 um finger's table at
+    the same current density, since the fixed devices' fingers have no table."""
+    density = current / (size["w"] * size["units"])
+    return operate(library, size["kind"], size["l"], 1.0, 1, "tt", 27, vds=0.4, current=density).gm_id
+
+
+def offsets(library, parts, branch, models):
+    """Input-referred offset sigma of the arming comparator and the StrongARM."""
+    arm, strongarm = parts["arm"], parts["strongarm"]
+    pair = gm_id_at(library, arm["M1"], branch)
+    load = gm_id_at(library, arm["M3"], branch)
+    try:
+        arm_sigma = offset_sigma([(arm["M1"]["kind"], arm["M1"]["w"], arm["M1"]["l"], 1.0),
+                                  (arm["M3"]["kind"], arm["M3"]["w"], arm["M3"]["l"], load / pair)], models)
+
+        # The latch pairs are left out: they are referred through the
+        # integration gain, and the Monte Carlo of runs/offset.toml holds the
+        # input pair's term alone against the whole comparator.
+        strongarm_sigma = offset_sigma([(strongarm["M1"]["kind"], strongarm["M1"]["w"], strongarm["M1"]["l"], 1.0)],
+                                       models)
+    except MismatchError as error:
+        raise SizingError(str(error)) from None
+    return arm_sigma, strongarm_sigma
+
+
+def window(core, process, temp):
+    """VREF - VARM, the tap's segments of RR at the branch current; each
+    segment is one of RP's, so the window follows V(S)."""
+    summary, tap = core["core"], core["device"]["RR"]["tap"]
+    law = summary["rp_tc1"] * (temp - summary["rp_tnom"]) + summary["rp_tc2"] * (temp - summary["rp_tnom"]) ** 2
+    nominal = 1 + summary["rp_tc1"] * (27 - summary["rp_tnom"]) + summary["rp_tc2"] * (27 - summary["rp_tnom"]) ** 2
+    ohms = summary["rp_ohm"] * (1 + law) / nominal
+    return tap * summary[f"current_{process}_{temp}c_na"] * 1e-9 * ohms / RP_SEGMENTS
 
 
 # ---------------------------------------------------------------------------
@@ -288,10 +343,14 @@ def load_core(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: unreadable core sizing ({error})") from None
     summary, points = core.get("core"), core.get("predicted")
-    needed = ["current_na", "current_ss_0c_na"] + [f"{key}_tt_{temp}c_{unit}" for temp in TEMPS
-                                                   for key, unit in (("current", "na"), ("vref", "v"))]
+    needed = (["current_na", "rp_ohm", "rp_tc1", "rp_tc2", "rp_tnom"]
+              + [f"current_{process}_{temp}c_na" for process, temp in WINDOW_CORNERS]
+              + [f"vref_tt_{temp}c_v" for temp in TEMPS])
     if not isinstance(summary, dict) or any(not isinstance(summary.get(key), (int, float)) for key in needed):
-        raise SizingError(f"{path}: [core] lacks the branch currents and VREF at tt")
+        raise SizingError(f"{path}: [core] lacks the branch currents, RP's law or VREF at tt")
+    tap = core.get("device", {}).get("RR", {}).get("tap")
+    if isinstance(tap, bool) or not isinstance(tap, int) or tap < 1:
+        raise SizingError(f"{path}: RR has no tap of whole segments")
     if not isinstance(points, dict) or not isinstance(points.get("MP1", {}).get("vgs"), (int, float)):
         raise SizingError(f"{path}: no predicted gate voltage of MP1")
     return core

@@ -61,6 +61,19 @@ The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread 
 
 In the same run the forced power-up start missed the steady period by 5.5 to 29.6 % at the six corners, because tsense_core does not settle after the VDD ramp (doc/design_review.rst, Section 7). The comparator bench gave an arming delay of 0.267 to 0.282 us, an offset of -0.25 mV on its 0.5 mV sweep step and a strobe of 77.0 to 90.8 MHz at five corners. At ff and 50 °C its ramp source started above VARM, which had fallen with VREF, and gave no figure. The source now starts 60 mV lower, and a `signoff sim` of the bench at ff, 50 °C and ss, 0 °C then gave 0.263 and 0.283 us, -0.25 mV, and 93.6 and 77.0 MHz.
 
+The arming window does not hold under mismatch. The sizing tool predicts a trip-point sigma of 18.7 mV for the arming comparator and 10.7 mV for the StrongARM from the kit's mismatch models, 21.5 mV for their difference, and the Monte Carlo of runs/offset.toml gave 13.5 and 10.6 mV over 20 seeds. A `signoff sim` of the comparator bench on the schematic of commit bf7cad1 gave the margins below, each the window less the arming trip and the ramp's travel during the arming delay, against the four sigmas that Section 5.2 of the architecture asks for.
+
+| Corner | Window | Travel | Left | Margin |
+|---|---|---|---|---|
+| tt, 0 °C | 10.02 mV | 3.72 mV | 6.55 mV | 0.30 sigma |
+| tt, 50 °C | 11.74 mV | 4.18 mV | 7.81 mV | 0.36 sigma |
+| ss, 0 °C | 10.02 mV | 3.76 mV | 6.51 mV | 0.30 sigma |
+| ss, 50 °C | 11.74 mV | 4.26 mV | 7.73 mV | 0.36 sigma |
+| ff, 0 °C | 10.02 mV | 3.60 mV | 6.67 mV | 0.31 sigma |
+| ff, 50 °C | 11.74 mV | 4.07 mV | 7.92 mV | 0.37 sigma |
+
+About a third of the dies would therefore arm after the crossing and be read by the arming comparator. A StrongARM whose pair is large enough for a sigma near 1 mV kicks VREF more than the ramp and decides too slowly within a strobe, so the row stands in signoff/pending (doc/design_review.rst, Section 11).
+
 ## 3 Lookup tables, sizing and layout
 
 ### 3.1 Tables
@@ -94,6 +107,12 @@ With the resistor's law the branch current at ff and 50 °C rises to 113.8 nA, a
 `make sizing` then writes sizing/tsense.toml from the tables and the core's sizing file. In the sizing file of commit 038a16e a 2/16 pfet at the mirror's gate carries 0.506 of the branch current, 50.6 nA, which charges the ramp, the delay capacitor and the detector's load. CR is four square MIM units for a 47 us period at tt and 27 °C, with the MIM density read from the kit's parameter file. With VREF at 0.69 V each unit is 20.7 um on a side, 3.43 pF in all, in the sizing file of commit e562a82. The switch's resistance at ss, 0 °C and 1.62 V comes from the nfet table, and CD is sized so that the reset lasts 1.5 times twelve of the switch's time constants there. The ring's starving devices are counted in 1 um fingers for 2 uA a stage. The StrongARM, the gates and the switches are set values. The file predicts the period at 0, 27 and 50 °C from CR, VREF, the charging current and the delay, and its slope at 27 °C. The charging current follows RP(T), so the slope predicted in the sizing file of commit e562a82 is -0.583 %/K, against -0.333 %/K for 1/T alone.
 
 `make check-slope` holds that prediction against the trim bench of the last sign-off run at tt_0c and tt_50c, which read the period at 0, 27 and 50 °C. The slope must agree within 25 %, with the same sign, and the period at 27 °C within 5 %.
+
+The file also predicts the trip-point sigma of both comparators. hoatzin/sizing/mismatch.py reads each device's threshold sigma from the kit's own model files, the matching constant of models_global.spice and the delvto expression of the device's subcircuit, whose size factors the nfet's mismatch term carries and the pfet's does not. The kit draws one value for each subcircuit instance, so an instance written with m fingers gets one draw for all of them. The arming comparator's sigma adds its mirror's term, weighted by the ratio of the mirror's gm/ID to the pair's from the tables. The StrongARM's is its input pair alone, which the Monte Carlo matched within 1 %. The file gives the window VREF - VARM at each corner too, as the tap's segments of RR at the branch current and RP's law.
+
+`make offset` runs that Monte Carlo. benches/offset.py finds each tt_mm sample's trip point at 27 °C by sixteen halvings, the arming comparator's from operating points and the StrongARM's from single strobes with CR on its ramp input and the real core on VREF, for seeds 1 to 20, and writes runs/offset.toml with the sizing files' hash. It also records the nominal StrongARM's trip and the time it takes to decide 0.1 mV either side of it. tests/test_offset.py holds each prediction within a factor of 2 of the recorded sigma and fails once the sizing files no longer match the hash. With `--change PART.DEVICE=W/L` and `--vref-mim SIDE` it runs a copy of the netlist with other sizes, for the attempts of doc/design_review.rst, Section 11.
+
+`make window` reads the comparator bench of the last sign-off run and prints, at each corner, the window, the travel, what is left in mV and in sigmas, the strobes that a nominal reading runs from the arming comparator's firing to the StrongARM's trip, the quantisation, and the seconds of a reading at the fixed and per-strobe costs of the plan in runs/budget.toml. It counts the strobes from the arming comparator's firing, with the StrongARM's nominal trip from runs/offset.toml, and holds them against the strobes that the trim bench of the same run counted at each corner, failing past a factor of 1.5 either way. In `signoff sim` runs of both benches on the schematic of commit bf7cad1 the prediction came to 0.91 to 0.95 of the count, 42.6 to 53.1 strobes against 47 to 56, and 148 to 183 s a reading.
 
 ### 3.4 Readout
 
@@ -134,21 +153,25 @@ The benches of `tsense` run on its schematic until the block is laid out. They a
 | supply | mean VDD current from EN release to the third opening of the switch, two whole periods, at 27 °C | idd_ua |
 | residue | the same start at 1.62 and 1.98 V, the ramp's voltage as the first reset ends | residue_low_mv, residue_high_mv |
 | powerup | every bistable forced until 12 us, VDD ramped from 0 V in 10 us with EN on VDD, or EN raised with VDD up; the second and third periods against a steady one | period_error_pct, forced_sr, forced_sa, forced_tff |
-| comparator | the arming comparator against VARM, by a DC sweep and by a ramp at the sensor's slope, and the ring run alone | arm_delay_us, arm_offset_mv, strobe_mhz |
+| comparator | the arming comparator against VARM, by a DC sweep and by a ramp at the sensor's slope, the ring run alone, and a copy of the ramp charging CR | arm_delay_us, arm_offset_mv, strobe_mhz, window_mv, slope_mv_per_us, travel_mv, window_left_mv, window_margin_sigma |
 
 The trim, line and supply benches are scripts that write their own deck. ngspice drops the tc1 and tc2 that the kit's xhigh_po body carries on its card, so each deck includes, ahead of the kit, a copy of the kit's body subcircuit that `python -m hoatzin.models.xhigh_po` writes from the kit's own file at run time. The copy carries the card's law about 25 °C as a factor on r and as coefficients about 27 °C on the body's instance line, since ngspice refers an instance's coefficients to the circuit's tnom. The heads keep their own card, whose law ngspice does apply. ngspice keeps the first of two subcircuits of one name, but its parameter table keeps the last, so a second body with local parameters breaks every instance. The copy's body therefore has its own name, and only the 0p35 wrapper, whose parameters equal the kit's, is defined twice. Each run also reads a 50 um test resistor at 27 °C and at the run's temperature, or at 50 °C when that is within 10 K of 27 °C, and gives no figure unless the ratio follows the card within 0.5 %. `make models` writes the same copy to build/models/xhigh_po_tc.spice.
 
 Each reading stops just after the reset switch opens, before the next strobe window. A mismatch sample makes the three benches exit with an error, because Monte Carlo of the readings is not built (signoff/pending).
 
-A period runs from one opening of the reset switch to the next. At tt and 27 °C the reading from EN release came to 47.8688 us and the one from the first reset to the second to 47.8903 us, 21 ns apart, under two strobe periods (runs/readings.toml). The benches therefore read one ramp from EN release.
+A period runs from one opening of the reset switch to the next. At tt and 27 °C the reading from EN release came to 47.8688 us and the one from the first reset to the second to 47.8903 us, 21 ns apart, under two strobe periods, in the readings record of commit 226509b. The benches therefore read one ramp from EN release.
 
-Each deck sets method=gear, trtol=1 and chgtol=3e-16. With ngspice's default charge tolerance a step of a few ns can set the SR latch or damp the ring, since their nodes hold a few fC (doc/design_review.rst, Section 7). `make readings` times one reading at tt and 27 °C, from the operating point to the third opening of the switch, 140 us of simulated time. The seconds below are wall time on one thread, three readings at once on an eight-core machine, from the run recorded in runs/readings.toml, made on the netlist before this commit's change to the delay's discharge gate.
+Every reading also prints the strobes it ran, the CLKB falls from ARM's rise to the latch's set edge with the deciding one, counted on the simulated points, as strobes_27c and strobes_run in the trim bench, strobes_1p62, strobes_1p8 and strobes_1p98 in the line bench, and likewise in the supply and powerup benches. The ring slows by about 15 % along a window, so a count from the first strobe periods would read a few strobes high.
 
-| Reading | Seconds | Time points |
-|---|---|---|
-| quiet supply | 314 | 33,215 |
-| 100 mV, 10 MHz, 1 ns-edge square wave on VDD | 712 | 93,311 |
-| mismatch on, seed 7 | 937 | 95,961 |
+Each deck sets method=gear, trtol=1 and chgtol=3e-16. With ngspice's default charge tolerance a step of a few ns can set the SR latch or damp the ring, since their nodes hold a few fC (doc/design_review.rst, Section 7). `make readings` times one reading at tt and 27 °C as the benches take it, from the operating point with EN low to the first opening of the switch. The seconds below are wall time on one thread, three readings at once on an eight-core machine beside other simulations, from the run recorded in runs/readings.toml on the schematic of commit bf7cad1.
+
+| Reading | Seconds | Time points | Strobes |
+|---|---|---|---|
+| quiet supply | 174.8 | 14,131 | 52 |
+| 100 mV, 10 MHz, 1 ns-edge square wave on VDD over the whole run | 379.4 | 35,236 | 52 |
+| mismatch on, seed 7 | 489.5 | 35,369 | 132 |
+
+The quiet reading costs about 10 s plus 3.2 s a strobe, as Section 5.2 of the architecture gives. The mismatch sample armed early and ran 132 strobes.
 
 CI runs trim and line at the six corners, supply at 27 °C once a process, the residue at ss, 0 °C and at ff, 50 °C, and one forced start of the powerup bench at each corner, the latch powering up set with the StrongARM holding "above". `make powerup` runs all eight starts at the six corners.
 
@@ -159,7 +182,7 @@ Two commands do all the set-up on a fresh machine. The first builds the sensor a
     make signoff
     make test
 
-Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml` and `make check-slope`, and prints signoff/pending. Nothing in CI fails on elapsed time. The budget of the architecture's Section 10.4 is a test instead: tests/test_budget.py sums the seconds recorded in runs/budget.toml over the runs that signoff/tsense.toml asks for, on two cores, and holds the sum under 50 minutes. By the records of the CI runs of commits e562a82 and 226509b it comes to 19,154 s, of which the refused Monte Carlo samples of the trim row make 11,160 s, so the test is a listed miss (project:ci_budget in signoff/pending).
+Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml`, `make check-slope` and `make window`, and prints signoff/pending. Nothing in CI fails on elapsed time. The budget of the architecture's Section 10.4 is a test instead: tests/test_budget.py sums the seconds recorded in runs/budget.toml over the runs that signoff/tsense.toml asks for, on two cores, and holds the sum under 50 minutes. By the records of the CI runs of commits e562a82 and 226509b it comes to 19,154 s, of which the refused Monte Carlo samples of the trim row make 11,160 s, so the test is a listed miss (project:ci_budget in signoff/pending). runs/budget.toml also holds the plan of Section 10.4 of the architecture, the readings, runs and form of every row, with full readings at 10 s plus 3.2 s a strobe at the 52 strobes of runs/readings.toml, short forms at an estimated 58 s, and the noise row at 2.17 times a quiet reading from the same record. `make budget` prints both sums, and the plan comes to 12,189 s on two cores, also a listed miss.
 
 The targets are listed in the table below.
 
@@ -178,6 +201,8 @@ The targets are listed in the table below.
 | `make crossings` | the central cell's benches at the crossing corners, outside CI |
 | `make powerup` | all eight forced starts of the powerup bench at the six corners, outside CI |
 | `make readings` | seconds of one reading at tt and 27 °C into runs/readings.toml |
+| `make offset` | the Monte Carlo of both comparators' trip points into runs/offset.toml |
+| `make window` | window margin, strobes, quantisation and seconds of a reading at each corner of the last sign-off run |
 | `make budget` | the two-core CI budget from runs/budget.toml and signoff/tsense.toml |
 | `make test` | pytest over tests/ |
 
@@ -195,7 +220,8 @@ The repository is laid out as shown below.
 | sizing/tsense.toml | device sizes and predictions of the ramp, comparators, strobe and logic, written by the sizing tool |
 | sizing/readout.toml | the readout's fixed correction and the card's coefficients, written by `make readout` |
 | runs/readings.toml | seconds per reading at tt and 27 °C, written by `make readings` |
-| runs/budget.toml | seconds of a reading for each bench and of each serial CI step, with the run that measured them |
+| runs/budget.toml | seconds of a reading for each bench and of each serial CI step, with the run that measured them, and the plan of every row's readings |
+| runs/offset.toml | the comparators' trip points over 20 seeds, written by `make offset`; runs/attempts holds the attempts' records |
 | hoatzin/lut | sweeps, resistor table and table reader |
 | hoatzin/sizing | sizing core, pair solve, sizing of tsense_core and tsense, checks against ngspice and the trim bench |
 | hoatzin/models | generator of the xhigh_po copy with the card's temperature law |

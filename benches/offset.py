@@ -21,17 +21,18 @@ from hoatzin.lut.table import Library, model_library  # noqa: E402
 from hoatzin.sizing.core import SizingError  # noqa: E402
 from hoatzin.sizing.tsense import offsets  # noqa: E402
 
-SIZING   = ("sizing/tsense_core.toml", "sizing/tsense.toml")
-TABLES   = ROOT / "tests" / "cases" / "lut"
-SEEDS    = range(1, 21)
-SPAN     = 0.06         # V each side of the reference that the bisection searches
-STEPS    = 16           # halvings, about 2 uV at the end
-SETTLE   = "7.5n"       # decision read 5.4 ns into the evaluation
-ARMED    = 0.9          # V, mid-supply at 1.8 V
-CLOCKED  = 2.1e-9       # s, the clock's fall ends
-OVERDRIVE = 1e-4        # V either side of VREF for the decision time
+SIZING    = ("sizing/tsense_core.toml", "sizing/tsense.toml")
+TABLES    = ROOT / "tests" / "cases" / "lut"
+SEEDS     = range(1, 21)
+SPAN      = 0.06        # V each side of the reference that the bisection searches
+STEPS     = 16          # halvings, about 2 uV at the end
+SETTLE    = "7.5n"      # decision read 5.4 ns into the evaluation
+ARMED     = 0.9         # V, mid-supply at 1.8 V
+CLOCKED   = 2.1e-9      # s, the clock's fall ends
+OVERDRIVE = 1e-4        # V either side of the nominal trip for the decision time
 
 COMPARATORS = ("arm", "strongarm")
+CHANGE      = re.compile(r"(\w+)\.(\w+)=([0-9.]+)/([0-9.]+)")
 
 
 class OffsetError(ValueError):
@@ -44,8 +45,8 @@ class OffsetError(ValueError):
 
 
 def bisection(decide):
-    """Control lines that halve [-SPAN, SPAN] on vdiff; `decide` is the
-    condition that the trip lies below the midpoint."""
+    """Control lines that halve [-SPAN, SPAN] on vdiff; the lines of
+    `decide` move hi to the midpoint when the comparator says above."""
     return [f"let lo = {-SPAN:g}",
             f"let hi = {SPAN:g}",
             f"repeat {STEPS}",
@@ -202,15 +203,18 @@ def decision(netlist, models, sizing, vref_side=0.0):
     return trip(log), max(values)
 
 
+def parsed(change):
+    found = CHANGE.fullmatch(change)
+    if not found:
+        raise OffsetError(f"change {change!r} is not PART.DEVICE=W/L")
+    return found.groups()
+
+
 def changed(netlist, changes, folder):
-    """A copy of the netlist with devices of the readout's parts resized;
-    each change reads PART.DEVICE=W/L."""
+    """A copy of the netlist with devices of the readout's parts resized."""
     text = Path(netlist).read_text()
     for change in changes:
-        found = re.fullmatch(r"(\w+)\.(\w+)=([0-9.]+)/([0-9.]+)", change)
-        if not found:
-            raise OffsetError(f"change {change!r} is not PART.DEVICE=W/L")
-        part, device, width, length = found.groups()
+        part, device, width, length = parsed(change)
         body = re.search(rf"(?ms)^\.subckt tsense_{part} .*?^\.ends tsense_{part}$", text)
         line = body and re.search(rf"(?m)^X{device} .* w=\S+ l=\S+", body[0])
         if not line:
@@ -240,7 +244,7 @@ def summary(trips):
     return statistics.fmean(trips), statistics.stdev(trips)
 
 
-def render(results, predicted, command, decision_ns, changes=(), vref_side=0.0):
+def render(results, predicted, command, nominal, changes=(), vref_side=0.0):
     rows = ["# ---------------------------------------------------------------------------",
             "# offset.toml   Monte Carlo of the comparators' trip points",
             "# ---------------------------------------------------------------------------",
@@ -252,7 +256,8 @@ def render(results, predicted, command, decision_ns, changes=(), vref_side=0.0):
             'generator = "benches/offset.py"',
             f'sizing    = "{fingerprint()}"']
     if changes or vref_side:
-        rows += [f"changes   = [{', '.join(f'{change!r}'.replace(chr(39), chr(34)) for change in changes)}]",
+        quoted = ", ".join(f'"{change}"' for change in changes)
+        rows += [f"changes   = [{quoted}]",
                  f"vref_mim  = {vref_side:g}"]
     rows.append("")
     for comparator in results:
@@ -265,8 +270,8 @@ def render(results, predicted, command, decision_ns, changes=(), vref_side=0.0):
                  f"seeds        = [{', '.join(str(seed) for seed in trips)}]",
                  f"trips_mv     = [{', '.join(f'{value:.4f}' for value in trips.values())}]"]
         if comparator == "strongarm":
-            rows += [f"nominal_mv   = {decision_ns[0]:.4f}",
-                     f"decision_ns  = {decision_ns[1]:.3f}"]
+            rows += [f"nominal_mv   = {nominal[0]:.4f}",
+                     f"decision_ns  = {nominal[1]:.3f}"]
         rows.append("")
     return "\n".join(rows)
 
@@ -284,7 +289,7 @@ def resized(sizing, changes, models):
     """The tool's predictions for the parts with an attempt's sizes."""
     parts = {part: {name: dict(size) for name, size in devices.items()} for part, devices in sizing["part"].items()}
     for change in changes:
-        part, device, width, length = re.fullmatch(r"(\w+)\.(\w+)=([0-9.]+)/([0-9.]+)", change).groups()
+        part, device, width, length = parsed(change)
         parts[part][device].update(w=float(width), l=float(length))
     try:
         arm, strongarm = offsets(Library(TABLES), parts, sizing["predicted"]["tail_na"] * 1e-9 / 2, models)
@@ -323,7 +328,7 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             timed = pool.submit(decision, netlist, models, sizing, side) if "strongarm" in comparators else None
             trips = list(pool.map(lambda job: run(*job, netlist, models, sizing, side), jobs))
-            decision_ns = timed.result() if timed else None
+            nominal = timed.result() if timed else None
     except (OSError, tomllib.TOMLDecodeError, OffsetError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
@@ -334,7 +339,7 @@ def main(argv=None):
         results[comparator][seed] = value
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(results, predicted, command, decision_ns, arguments.change, arguments.vref_mim))
+    out.write_text(render(results, predicted, command, nominal, arguments.change, arguments.vref_mim))
     for comparator in comparators:
         mean, sigma = summary(list(results[comparator].values()))
         print(f"offset: {comparator:9} mean {mean:8.3f} mV  sigma {sigma:7.3f} mV  "

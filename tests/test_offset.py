@@ -98,3 +98,40 @@ def test_one_trip_gives_no_sigma():
 def test_sizing_without_predictions_fails():
     with pytest.raises(O.OffsetError):
         O.predictions({"predicted": {"arm_offset_sigma_mv": 1.0}})
+
+
+# ---------------------------------------------------------------------------
+# Attempts
+# ---------------------------------------------------------------------------
+
+
+def test_change_resizes_one_device(tmp_path):
+    netlist = tmp_path / "tsense.spice"
+    netlist.write_text(".subckt tsense_strongarm VDD VSS CLKB INP INN S\n"
+                       "XM1 X1 INP P VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1\n"
+                       "XM2 X2 INN P VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1\n"
+                       ".ends tsense_strongarm\n")
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    text = open(O.changed(netlist, ["strongarm.M1=14/1"], copy)).read()
+    assert "XM1 X1 INP P VDD sky130_fd_pr__pfet_01v8 w=14 l=1 m=1" in text
+    assert "XM2 X2 INN P VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1" in text
+
+
+@pytest.mark.parametrize("change", ["strongarm.M1=14", "strongarm.M9=14/1", "ramp.M1=14/1"])
+def test_bad_change_fails(tmp_path, change):
+    netlist = tmp_path / "tsense.spice"
+    netlist.write_text(".subckt tsense_strongarm VDD VSS CLKB INP INN S\n"
+                       "XM1 X1 INP P VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1\n"
+                       ".ends tsense_strongarm\n")
+    with pytest.raises(O.OffsetError):
+        O.changed(netlist, [change], tmp_path)
+
+
+@pytest.mark.parametrize("name", ["strongarm_14x1", "strongarm_14x2"])
+def test_attempts_record_their_changes(name):
+    with open(ROOT / "runs" / "attempts" / f"{name}.toml", "rb") as handle:
+        attempt = tomllib.load(handle)
+    pair = name.split("_")[1].replace("x", "/")
+    assert f"strongarm.M1={pair}" in attempt["changes"] and attempt["vref_mim"] == 35
+    assert 0.5 < attempt["strongarm"]["predicted_mv"] / attempt["strongarm"]["sigma_mv"] < 2.0

@@ -96,7 +96,7 @@ def test_missing_corner_fails(tmp_path):
 def test_garbled_reading_fails(tmp_path):
     folder = trim_folder(tmp_path)
     (folder / "tt_0c" / "reading.toml").write_text("celsius = 0\nperiod_us = 50.0 us\n")
-    with pytest.raises(S.SlopeError, match="not TOML"):
+    with pytest.raises(S.SlopeError, match="garbled"):
         S.measured(folder)
 
 

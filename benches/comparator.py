@@ -6,12 +6,12 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hoatzin.figures import printed  # noqa: E402
+from hoatzin.files import read_toml  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
 DECK    = Path(__file__).with_name("comparator.sp")
@@ -32,11 +32,7 @@ def figures(log):
 
 def offset_sigma(path=SIZING):
     """Predicted sigma of the two trip points' difference, in mV."""
-    try:
-        with open(path, "rb") as handle:
-            value = tomllib.load(handle).get("predicted", {}).get("offset_difference_sigma_mv")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"{path}: unreadable sizing ({error})") from None
+    value = read_toml(path, "sizing").get("predicted", {}).get("offset_difference_sigma_mv")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise ValueError(f"{path}: no positive offset_difference_sigma_mv under [predicted]")
     return value

@@ -45,8 +45,8 @@ class OffsetError(ValueError):
 
 
 def bisection(decide):
-    """Control lines that halve [-SPAN, SPAN] on vdiff; the lines of
-    `decide` move hi to the midpoint when the comparator says above."""
+    """Control lines that halve [-SPAN, SPAN] on vdiff, with the lines of
+    `decide` run at each midpoint."""
     return [f"let lo = {-SPAN:g}",
             f"let hi = {SPAN:g}",
             f"repeat {STEPS}",
@@ -59,16 +59,16 @@ def bisection(decide):
             "echo \"trip_mv = $&trip_mv\""]
 
 
+def verdict(above):
+    """Lines that move hi to the midpoint when the expression above is past
+    mid-supply, and lo otherwise."""
+    return [f"if {above} > {ARMED:g}", "  let hi = mid", "else", "  let lo = mid", "end"]
+
+
 def single_strobe():
     """One strobe of 5.9 ns, read 5.4 ns into it; a late decision counts as
     below, so the trip is the one that a strobe of that length sees."""
-    return ["tran 0.01n 9n",
-            f"meas tran decided find v(s) at={SETTLE}",
-            f"if decided > {ARMED:g}",
-            "  let hi = mid",
-            "else",
-            "  let lo = mid",
-            "end"]
+    return ["tran 0.01n 9n", f"meas tran decided find v(s) at={SETTLE}", *verdict("decided")]
 
 
 def ramp_capacitor(sizing):
@@ -100,12 +100,7 @@ def deck(comparator, netlist, models, seed, sizing, vref_side=0.0):
     if comparator == "arm":
         lines += ["vdiff ramp varm dc 0",
                   "xarm vdd 0 g ramp varm arm tsense_arm"]
-        decide = ["op",
-                  f"if v(arm) > {ARMED:g}",
-                  "  let hi = mid",
-                  "else",
-                  "  let lo = mid",
-                  "end"]
+        decide = ["op", *verdict("v(arm)")]
     else:
         lines += [*strongarm_inputs(sizing, vref_side),
                   "vclock clkb 0 pwl(0 1.8 2n 1.8 2.1n 0 8n 0 8.1n 1.8)",

@@ -13,7 +13,7 @@ LOG = "\n".join(f"{name} = {value}" for name, value in FIGURES.items())
 
 
 def sizing(sigma=2.0):
-    return {"predicted": {"offset_difference_sigma_mv": sigma, "period_tt_0c_us": 54.7,
+    return {"predicted": {"offset_difference_sigma_mv": sigma, "window_sigmas": 4.0, "period_tt_0c_us": 54.7,
                           "period_tt_27c_us": 46.7, "period_tt_50c_us": 41.1}}
 
 
@@ -30,12 +30,13 @@ def write_runs(folder, runs):
 
 
 def test_corner_by_hand():
-    item = W.corner("tt_27c", FIGURES, 2.0, 46.7, 10.0, 3.2)
+    item = W.corner("tt_27c", FIGURES, 2.0, 4.0, 46.7, 10.0, 3.2)
     travel = 15.6 * 0.27
     left = 11.0 + 0.25 - travel
     assert item.travel_mv == pytest.approx(travel)
     assert item.left_mv == pytest.approx(left)
     assert item.margin_sigma == pytest.approx(left / 2.0)
+    assert item.needed_mv == pytest.approx(travel - 0.25 + 4.0 * 2.0)
     assert item.strobes == pytest.approx(left / (15.6 / 85.0))
     assert item.quantisation == pytest.approx(100 / (85.0 * 46.7))
     assert item.seconds == pytest.approx(10.0 + 3.2 * 39)
@@ -43,7 +44,7 @@ def test_corner_by_hand():
 
 def test_closed_window_runs_no_strobe():
     figures = {**FIGURES, "arm_delay_us": 1.0}
-    item = W.corner("ss_0c", figures, 2.0, 54.7, 10.0, 3.2)
+    item = W.corner("ss_0c", figures, 2.0, 4.0, 54.7, 10.0, 3.2)
     assert item.left_mv < 0 and item.margin_sigma < 0
     assert item.strobes == 0 and item.seconds == 10.0
 
@@ -51,12 +52,12 @@ def test_closed_window_runs_no_strobe():
 @pytest.mark.parametrize("key", ["slope_mv_per_us", "strobe_mhz"])
 def test_non_positive_figure_fails(key):
     with pytest.raises(W.WindowError):
-        W.corner("tt_0c", {**FIGURES, key: 0.0}, 2.0, 54.7, 10.0, 3.2)
+        W.corner("tt_0c", {**FIGURES, key: 0.0}, 2.0, 4.0, 54.7, 10.0, 3.2)
 
 
 def test_worst_in_both_orders():
-    narrow = W.corner("ss_0c", {**FIGURES, "window_mv": 10.0}, 2.0, 54.7, 10.0, 3.2)
-    wide = W.corner("ff_50c", {**FIGURES, "window_mv": 11.8, "strobe_mhz": 95.0}, 2.0, 41.1, 10.0, 3.2)
+    narrow = W.corner("ss_0c", {**FIGURES, "window_mv": 10.0}, 2.0, 4.0, 54.7, 10.0, 3.2)
+    wide = W.corner("ff_50c", {**FIGURES, "window_mv": 11.8, "strobe_mhz": 95.0}, 2.0, 4.0, 41.1, 10.0, 3.2)
     for corners in ([narrow, wide], [wide, narrow]):
         least, most, coarsest = W.worst(corners)
         assert least is narrow
@@ -99,6 +100,8 @@ def test_sizing_without_sigma_fails():
     with pytest.raises(W.WindowError):
         W.predict({"predicted": {"period_tt_0c_us": 54.7}}, runs, 10.0, 3.2)
     with pytest.raises(W.WindowError):
+        W.predict({"predicted": {"offset_difference_sigma_mv": 2.0, "period_tt_0c_us": 54.7}}, runs, 10.0, 3.2)
+    with pytest.raises(W.WindowError):
         W.predict({}, runs, 10.0, 3.2)
 
 
@@ -119,8 +122,8 @@ def test_plan_costs(tmp_path):
 
 
 def test_strongarm_trip_adds_strobes():
-    plain = W.corner("tt_0c", FIGURES, 2.0, 54.7, 10.0, 3.2)
-    later = W.corner("tt_0c", FIGURES, 2.0, 54.7, 10.0, 3.2, trip_mv=0.8)
+    plain = W.corner("tt_0c", FIGURES, 2.0, 4.0, 54.7, 10.0, 3.2)
+    later = W.corner("tt_0c", FIGURES, 2.0, 4.0, 54.7, 10.0, 3.2, trip_mv=0.8)
     assert later.strobes - plain.strobes == pytest.approx(0.8 / (15.6 / 85.0))
     assert later.margin_sigma == plain.margin_sigma
 
@@ -138,7 +141,7 @@ def test_strongarm_trip_read(tmp_path):
 
 @pytest.mark.parametrize("factor, fails", [(1.49, False), (1.51, True), (1 / 1.49, False), (1 / 1.51, True)])
 def test_agreement_just_either_side(factor, fails):
-    item = W.corner("tt_0c", FIGURES, 2.0, 54.7, 10.0, 3.2)
+    item = W.corner("tt_0c", FIGURES, 2.0, 4.0, 54.7, 10.0, 3.2)
     counted = {"tt_0c": item.strobes / factor}
     if fails:
         with pytest.raises(W.WindowError):
@@ -148,7 +151,7 @@ def test_agreement_just_either_side(factor, fails):
 
 
 def test_agreement_without_a_shared_corner_fails():
-    item = W.corner("tt_0c", FIGURES, 2.0, 54.7, 10.0, 3.2)
+    item = W.corner("tt_0c", FIGURES, 2.0, 4.0, 54.7, 10.0, 3.2)
     with pytest.raises(W.WindowError):
         W.agreement([item], {"tt_50c": 40.0})
 

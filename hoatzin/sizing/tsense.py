@@ -12,6 +12,7 @@ import tomllib
 from pathlib import Path
 
 from hoatzin.lut.table import Library, TableError, model_library
+from hoatzin.models.xhigh_po import Law
 from hoatzin.sizing.core import SizingError, operate
 from hoatzin.sizing.mismatch import MismatchError, offset_sigma
 from hoatzin.sizing.pair import diode
@@ -282,9 +283,8 @@ def window(core, process, temp):
     """VREF - VARM, the tap's segments of RR at the branch current; each
     segment is one of RP's, so the window follows V(S)."""
     summary, tap = core["core"], core["device"]["RR"]["tap"]
-    law = summary["rp_tc1"] * (temp - summary["rp_tnom"]) + summary["rp_tc2"] * (temp - summary["rp_tnom"]) ** 2
-    nominal = 1 + summary["rp_tc1"] * (27 - summary["rp_tnom"]) + summary["rp_tc2"] * (27 - summary["rp_tnom"]) ** 2
-    ohms = summary["rp_ohm"] * (1 + law) / nominal
+    law = Law(summary["rp_tc1"], summary["rp_tc2"], summary["rp_tnom"])
+    ohms = summary["rp_ohm"] * law.ratio(temp, 27)
     return tap * summary[f"current_{process}_{temp}c_na"] * 1e-9 * ohms / RP_SEGMENTS
 
 

@@ -27,6 +27,7 @@ class Corner:
     window_mv:     float
     travel_mv:     float
     left_mv:       float
+    needed_mv:     float     # travel, arming trip and the sigmas the window must hold
     margin_sigma:  float
     strobes:       float
     quantisation:  float     # one strobe period over the ramp period, in %
@@ -59,16 +60,18 @@ def bench_figures(log, where):
     return {name: figure(log, name, where) for name in FIGURES}
 
 
+def corner_logs(folder, bench):
+    """The command log of each nominal corner of a sign-off run of a bench."""
+    logs = {log.parent.name: log for log in sorted(Path(folder).glob("*/command.log"))
+            if CORNER.match(log.parent.name)}
+    if not logs:
+        raise WindowError(f"{folder}: no corner of the {bench} bench")
+    return logs
+
+
 def comparator_runs(folder):
     """Each corner's figures from a sign-off run of the comparator bench."""
-    folder = Path(folder)
-    runs = {}
-    for log in sorted(folder.glob("*/command.log")):
-        if CORNER.match(log.parent.name):
-            runs[log.parent.name] = bench_figures(log.read_text(), log)
-    if not runs:
-        raise WindowError(f"{folder}: no corner of the comparator bench")
-    return runs
+    return {name: bench_figures(log.read_text(), log) for name, log in corner_logs(folder, "comparator").items()}
 
 
 def strongarm_trip(path):
@@ -81,13 +84,7 @@ def strongarm_trip(path):
 
 def counted_strobes(folder):
     """The strobes that the trim bench's reading at each corner ran."""
-    counted = {}
-    for log in sorted(Path(folder).glob("*/command.log")):
-        if CORNER.match(log.parent.name):
-            counted[log.parent.name] = figure(log.read_text(), "strobes_run", log)
-    if not counted:
-        raise WindowError(f"{folder}: no corner of the trim bench")
-    return counted
+    return {name: figure(log.read_text(), "strobes_run", log) for name, log in corner_logs(folder, "trim").items()}
 
 
 def agreement(corners, counted):
@@ -121,7 +118,7 @@ def plan_costs(path):
 # ---------------------------------------------------------------------------
 
 
-def corner(name, figures, sigma_mv, period_us, fixed, per_strobe, trip_mv=0.0):
+def corner(name, figures, sigma_mv, sigmas, period_us, fixed, per_strobe, trip_mv=0.0):
     """Strobes from the arming comparator's firing to the StrongARM's trip,
     at the corner's own slope and ring; the margin leaves the trips' nominal
     parts out, as the sigma does."""
@@ -131,7 +128,8 @@ def corner(name, figures, sigma_mv, period_us, fixed, per_strobe, trip_mv=0.0):
     left = figures["window_mv"] - figures["arm_offset_mv"] - travel
     step = figures["slope_mv_per_us"] / figures["strobe_mhz"]
     strobes = max(left + trip_mv, 0.0) / step
-    return Corner(name, figures["window_mv"], travel, left, left / sigma_mv, strobes,
+    needed = travel + figures["arm_offset_mv"] + sigmas * sigma_mv
+    return Corner(name, figures["window_mv"], travel, left, needed, left / sigma_mv, strobes,
                   100 / (figures["strobe_mhz"] * period_us), fixed + per_strobe * math.ceil(strobes))
 
 
@@ -140,11 +138,12 @@ def predict(sizing, runs, fixed, per_strobe, trip_mv=0.0):
     if not isinstance(predicted, dict):
         raise WindowError("the sizing file has no [predicted]")
     sigma = number(predicted.get("offset_difference_sigma_mv"), "offset_difference_sigma_mv")
+    sigmas = number(predicted.get("window_sigmas"), "window_sigmas")
     corners = []
     for name, figures in runs.items():
         temp = CORNER.match(name)[2]
         period = number(predicted.get(f"period_tt_{temp}c_us"), f"period_tt_{temp}c_us")
-        corners.append(corner(name, figures, sigma, period, fixed, per_strobe, trip_mv))
+        corners.append(corner(name, figures, sigma, sigmas, period, fixed, per_strobe, trip_mv))
     return corners
 
 
@@ -180,10 +179,10 @@ def main(argv=None):
     except WindowError as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
-    print(f"{'corner':8} {'window mV':>9} {'travel mV':>9} {'left mV':>8} {'sigmas':>7} "
+    print(f"{'corner':8} {'window mV':>9} {'needed mV':>9} {'travel mV':>9} {'left mV':>8} {'sigmas':>7} "
           f"{'strobes':>7} {'q %':>7} {'s a reading':>11}")
     for item in corners:
-        print(f"{item.name:8} {item.window_mv:9.3f} {item.travel_mv:9.3f} {item.left_mv:8.3f} "
+        print(f"{item.name:8} {item.window_mv:9.3f} {item.needed_mv:9.3f} {item.travel_mv:9.3f} {item.left_mv:8.3f} "
               f"{item.margin_sigma:7.2f} {item.strobes:7.1f} {item.quantisation:7.4f} {item.seconds:11.1f}")
     print(f"window: least margin {least.margin_sigma:.2f} sigma at {least.name}; "
           f"most strobes {most.strobes:.1f} at {most.name}; coarsest step {coarsest.quantisation:.4f} % "

@@ -112,7 +112,7 @@ The file also predicts the trip-point sigma of both comparators. hoatzin/sizing/
 
 `make offset` runs that Monte Carlo. benches/offset.py finds each tt_mm sample's trip point at 27 °C by sixteen halvings, the arming comparator's from operating points and the StrongARM's from single strobes with CR on its ramp input and the real core on VREF, for seeds 1 to 20, and writes runs/offset.toml with the sizing files' hash. It also records the nominal StrongARM's trip and the time it takes to decide 0.1 mV either side of it. tests/test_offset.py holds each prediction within a factor of 2 of the recorded sigma and fails once the sizing files no longer match the hash. With `--change PART.DEVICE=W/L` and `--vref-mim SIDE` it runs a copy of the netlist with other sizes, for the attempts of doc/design_review.rst, Section 11.
 
-`make window` reads the comparator bench of the last sign-off run and prints, at each corner, the window, the travel, what is left in mV and in sigmas, the strobes that a nominal reading runs from the arming comparator's firing to the StrongARM's trip, the quantisation, and the seconds of a reading at the fixed and per-strobe costs of the plan in runs/budget.toml. It counts the strobes from the arming comparator's firing, with the StrongARM's nominal trip from runs/offset.toml, and holds them against the strobes that the trim bench of the same run counted at each corner, failing past a factor of 1.5 either way. In `signoff sim` runs of both benches on the schematic of commit bf7cad1 the prediction came to 0.91 to 0.95 of the count, 42.6 to 53.1 strobes against 47 to 56, and 148 to 183 s a reading.
+`make window` reads the comparator bench of the last sign-off run and prints, at each corner, the window, the window needed (the travel and the arming trip plus the file's four sigmas of the predicted difference), the travel, what is left in mV and in sigmas, the strobes that a nominal reading runs from the arming comparator's firing to the StrongARM's trip, the quantisation, and the seconds of a reading at the fixed and per-strobe costs of the plan in runs/budget.toml. It counts the strobes from the arming comparator's firing, with the StrongARM's nominal trip from runs/offset.toml, and holds them against the strobes that the trim bench of the same run counted at each corner, failing past a factor of 1.5 either way. In `signoff sim` runs of both benches on the schematic of commit bf7cad1 the prediction came to 0.91 to 0.95 of the count, 42.6 to 53.1 strobes against 47 to 56, and 148 to 183 s a reading. On the benches of the CI run of commit 72145e9 it gives a needed window of 89.4 to 90.1 mV, nine segments of RR, against the one segment drawn.
 
 ### 3.4 Readout
 

@@ -406,8 +406,9 @@ before the parts took their present form.
        tolerance of 3e-16 C and with trap at 20 ns steps alike. The
        startup bench's 1 us step and the loop bench's small signals do
        not see it.
-     - Not fixed. The powerup_periods row and the core's limit cycle stand
-       in signoff/pending.
+     - The kick is weak since the start-up change of Section 12, which
+       covers the cycle with the startup_swing and startup_kick rows. The
+       powerup_periods row stands in signoff/pending.
 
 8 The readout with the resistor's coefficient
 =============================================
@@ -743,7 +744,7 @@ ramp's travel during the arming delay plus four sigmas of the difference
 between the two comparators' trip points. The sizing tool now predicts
 both sigmas from the kit's mismatch models, and runs/offset.toml holds a
 Monte Carlo of 20 seeds at tt and 27 °C against them, as the table below
-gives.
+gives for the sizing files of the start-up change of Section 12.
 
 .. list-table::
    :header-rows: 1
@@ -755,12 +756,18 @@ gives.
      - Monte Carlo mean
    * - arming comparator
      - 18.67 mV
-     - 13.45 mV
-     - -3.18 mV
+     - 21.85 mV
+     - -6.90 mV
    * - StrongARM
      - 10.69 mV
-     - 10.62 mV
-     - -3.70 mV
+     - 9.97 mV
+     - 1.45 mV
+
+The start-up change added seventeen devices to the core, so each seed now
+draws other values for the comparators. With the sizing files before it
+the same seeds gave 13.45 mV for the arming comparator and 10.62 mV for
+the StrongARM. Twenty samples leave a sigma uncertain by about 16 %, and
+the two draws of the arming comparator pooled give 18.1 mV.
 
 The arming comparator's 1/0.5 pair is written with two fingers, which the
 kit draws as one device of 0.5 um2, and its 0.5/1 mirror adds about as
@@ -830,7 +837,109 @@ reading need a change to Section 5.2 of the architecture, such as a
 preamplifier ahead of the StrongARM or a comparator whose offset is
 cancelled. The arm_window row stands in signoff/pending until then.
 
+The window is also a whole number of RR segments, since the tap sits
+between two of them, and one segment is 10.0 mV at 0 °C and 11.7 mV at
+50 °C. Even with no offset at all, one segment less 4.2 mV of travel
+leaves 6.8 mV after the delay at tt and 27 °C. At q = 0.036 % one strobe
+is 0.25 mV of the 0.69 V VREF, so a reading keeps about 27 strobes, about
+96 s at 10 s plus 3.2 s a strobe. A reading of a third of 176 s therefore
+also needs a window finer than one segment, or far fewer time points a
+strobe.
+
 A 14/8 pair with 2/16 mirror devices in the arming comparator, run in the
 comparator deck on a copy of the netlist outside the repository, raised
 the arming delay from 0.27 to 1.6 us at tt and 27 °C, so a precise
 arming comparator also needs more tail current than the 100 nA it has.
+
+12 Start-up kick
+================
+
+The kick device MK was one 0.42/2 nfet that sank current from G while R
+stayed high. In the schematic of commit 8ef17a4 each kick pulled G 300 to
+400 mV below its running value, B rose about 1 V above A and cut M2 off,
+and the saturated OTA then slewed G back until the kick fired again, a
+cycle of about 1 MHz (Section 2.3 of the architecture). MK is now sixteen
+1/8 um nfets in series, and MKA, a 1/8 um nfet from VDD to A gated by R,
+lifts A while the kick is on, so that B and A rise together. The chain's
+128 um of channel lies beyond the tables' 8 um, so both are set values of
+the sizing tool, held by the start-up bench.
+
+The start-up bench ramps VDD from 0 V in 10 us at 1.62, 1.8 and 1.98 V with
+steps of at most 20 ns and runs 110 us past the ramp. It prints the
+settling time of S within 1 % and the peak-to-peak swing of S over the
+last 20 us. A fourth core at 1.8 V takes one forced kick of 1 uA for
+200 ns into R at 70 us, and its swing is read over the same 20 us. R is
+labelled in the layout, so the bench reaches it on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 22
+
+   * - Case
+     - Fix
+     - Covered by
+   * - A kick that pulls G too far starts a relaxation cycle of about
+       1 MHz, which a bench with 1 us steps and the small-signal loop bench
+       cannot see. The 0.42/2 kick with MKA beside it still cycled at ff,
+       0 °C and 1.98 V, with S swinging 27.3 mV over the last 20 us.
+     - The weak kick chain and MKA above.
+     - The startup_swing and startup_kick rows on the extracted core at six
+       corners, and the strong_kick fault, which restores the single
+       0.42/2 kick and must fail startup_swing.
+
+The power-up row is still missed. At ff, 50 °C and 1.8 V tsense_core alone
+began to pull G down 18 us after VDD began to rise, because the MSU chain
+charges the kick chain's gates on R at about 0.1 V/us. VCP then slewed
+down, and VREF began to rise at 26 us and settled with a time constant of
+about 4.4 us. The powerup bench releases its forced states at 12 us, so a
+reading starts while the core is still starting. With VREF near 0 V the
+block reset after 5.2 us at ff, 50 °C, and elsewhere the second period
+read long while the core and VREF settled. The design's figures below
+come from a `signoff sim` of the powerup bench on the schematic. Two
+changes were tried on copies of the netlist, with the same bench's deck
+run by ngspice at some corners outside the repository, and neither was
+kept. Each figure is the worse of the second and third periods against the
+steady one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 12
+
+   * - Start-up
+     - tt, 0 °C
+     - tt, 50 °C
+     - ss, 0 °C
+     - ss, 50 °C
+     - ff, 0 °C
+     - ff, 50 °C
+   * - weak kick and MKA, the design
+     - 0.37 %
+     - 2.34 %
+     - 1.17 %
+     - 3.35 %
+     - 0.64 %
+     - 88.2 %
+   * - with a 1/8 um nfet pulling VCP down while R is high
+     - 4.68 %
+     - not run
+     - 4.22 %
+     - not run
+     - not run
+     - not run
+   * - with the logic held as with EN low while R is high
+     - 8.23 %
+     - not run
+     - 80.4 %
+     - not run
+     - 84.0 %
+     - not run
+
+The pull-down of VCP let VREF rise about 2 us sooner, but G still fell
+only as fast as R rose, and the reading that began while the core settled
+ended early. The hold on R glitched RESET while R crossed the NOR gate's
+threshold, which the bench counts as an opening, and the first period
+after the hold read 8.4 % short at ff, 0 °C while the core's current still
+overshot. Meeting the row needs the block to wait until the core and VREF
+have settled, about 30 to 45 us after VDD rises, before its first period
+counts.
+

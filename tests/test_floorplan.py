@@ -57,3 +57,16 @@ def test_wells_of_two_nets_too_close_are_refused():
     plan.bands[0].items.append(neighbour)
     with pytest.raises(ValueError, match="wells come closer than nwell.2a"):
         plan.draw_wells()
+
+
+def test_shield_that_meets_a_well_on_a_short_span_or_a_corner_is_cut_back(monkeypatch):
+    plan = small()
+    run = plan.wells()[0][1]
+    neck = kdb.Box(run.right - 235, run.top + 800, run.right + 3000, run.top + 3000)
+    corner = kdb.Box(run.left - 3000, run.top + 800, run.left - 430, run.top + 3000)
+    monkeypatch.setattr(plan, "shield", lambda: kdb.Region([neck, corner]))
+    plan.draw_wells()
+    nwell = kdb.Region(plan.top.shapes(plan.layout.layer(*R.LAYERS["nwell"]))).merged()
+    assert nwell.width_check(840).is_empty()
+    assert nwell.space_check(1270).is_empty()
+    assert (kdb.Region(run) - nwell).is_empty()

@@ -187,3 +187,12 @@ def test_extraction_refuses_a_place_without_metal():
     problems = connectivity.faults(cell, {"X": [("met1", kdb.Point(5000, 5000))]})
     assert problems and "no met1" in problems[0]
     assert connectivity.faults(cell, {"X": [("poly", kdb.Point(100, 100))]})
+
+
+def test_way_into_a_rail_opens_no_notch_beside_its_stripe():
+    rail = kdb.Box(1000, 4765, 5145, 5185)        # ends 20 nm short of a node and 20 nm above one
+    stripe = kdb.Box(4710, 4765, 4970, 6500)      # drops onto the rail 0.175 um from its end
+    pins = {"VDD": [pad("VDD", 12000, 4800), router.Pin("VDD", [("met1", rail), ("met1", stripe)])]}
+    cell, _ = route(pins)
+    met1 = kdb.Region(cell.shapes(D.layer_index(cell.layout(), "met1"))).merged()
+    assert met1.space_check(router.SPACE["met1"]).is_empty()

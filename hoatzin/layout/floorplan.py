@@ -56,6 +56,13 @@ def um(value):
     return int(round(value * 1000))
 
 
+def snapped(box):
+    """The smallest box on the 5 nm grid around box."""
+    grid = D.GRID_DBU
+    return kdb.Box(box.left // grid * grid, box.bottom // grid * grid,
+                   -(-box.right // grid) * grid, -(-box.top // grid) * grid)
+
+
 def shifted(box, dx, dy):
     return kdb.Box(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
 
@@ -466,15 +473,11 @@ class Floorplan:
 
     def draw_wells(self):
         """Each net's wells, with gaps under nwell.2a closed; a well of another net must
-        then keep that space.  Shield pieces that join no pfet's well would float and are
-        left out."""
-        regions = {}
+        then keep that space."""
+        runs = {}
         for net, box in self.wells():
-            regions.setdefault(net, kdb.Region()).insert(box)
-        runs = {net: region.dup() for net, region in regions.items()}
-        regions.setdefault(RAIL["pfet"], kdb.Region()).insert(self.shield())
-        closed = {net: region.sized(635, 635, 4).sized(-635, -635, 4).merged().interacting(runs.get(net, kdb.Region()))
-                  for net, region in regions.items()}
+            runs.setdefault(net, kdb.Region()).insert(box)
+        closed = self.closed_wells(runs, self.shield())
         for net, region in closed.items():
             for other, shapes in closed.items():
                 if other != net and not (region.sized(um(R.NWELL_SPACE) - 1) & shapes).is_empty():
@@ -483,6 +486,39 @@ class Floorplan:
                                      f"({where.left / 1000:.2f}, {where.bottom / 1000:.2f})")
             for polygon in region.each():
                 self.top.shapes(D.layer_index(self.layout, "nwell")).insert(polygon)
+
+    def closed_wells(self, runs, shield):
+        """Each net's run wells, VDD's with the shield, sized out and back in by half of
+        nwell.2a.  That joins two pieces only across the span they share, so a short span
+        leaves a neck under nwell.1 and pieces that meet corner to corner keep their gap;
+        the shield is cut back from each such place until none is left.  Shield pieces
+        that join no pfet's well would float and are left out."""
+        width, space = um(R.NWELL_WIDTH), um(R.NWELL_SPACE)
+        while True:
+            closed, faults = {}, {}
+            for net, region in runs.items():
+                wells = region + shield if net == RAIL["pfet"] else region
+                wells = wells.sized(space // 2, space // 2, 4).sized(-(space // 2), -(space // 2), 4)
+                closed[net] = wells.merged().interacting(region)
+                found = closed[net].width_check(width).polygons() + closed[net].space_check(space).polygons()
+                if not found.is_empty():
+                    faults[net] = found
+            if not faults:
+                return closed
+
+            # cut along the markers' grid-snapped boxes: a corner-to-corner marker is slanted
+            # and would leave the shield with vertices off the grid
+            marks = kdb.Region()
+            for found in faults.values():
+                for polygon in found.each():
+                    marks.insert(snapped(polygon.bbox()).enlarged(space, space))
+            trimmed = (shield - marks).sized(-(width // 2)).sized(width // 2)
+            if (trimmed ^ shield).is_empty():
+                net, found = next(iter(faults.items()))
+                where = found.bbox()
+                raise ValueError(f"the {net} wells leave a neck under nwell.1 or a gap under nwell.2a at "
+                                 f"({where.left / 1000:.2f}, {where.bottom / 1000:.2f})")
+            shield = trimmed
 
     def draw_island(self):
         box = self.island_box

@@ -231,7 +231,9 @@ class Router:
     def bridges(self, name, layer, box):
         window = kdb.Region(box.enlarged(REACH + 2 * PAD + SPACE[name], REACH + 2 * PAD + SPACE[name]))
         local = self.static[name] & window
-        others = local - local.interacting(kdb.Region(box))
+        own = local.interacting(kdb.Region(box))
+        others = local - own
+        notches = own.space_check(SPACE[name]).polygons()
         for ix, iy in self.window(box, REACH):
             x, y = self.point(ix, iy)
             inside_x = box.left <= x <= box.right
@@ -247,7 +249,13 @@ class Router:
                 bridge = kdb.Box(x - PAD, min(y, edge), x + PAD, max(y, edge)) + pad
             else:
                 continue
-            if (kdb.Region(bridge).sized(SPACE[name] - 1) & others).is_empty():
+            if not (kdb.Region(bridge).sized(SPACE[name] - 1) & others).is_empty():
+                continue
+
+            # refuse a notch in the pin's own metal too: a pad past a rail's end can stand
+            # a few nm off a stripe that drops onto that rail
+            joined = (own + kdb.Region(bridge)).merged()
+            if (joined.space_check(SPACE[name]).polygons() - notches).is_empty():
                 yield (layer, ix, iy), [(name, bridge)]
 
     def vias(self, box):

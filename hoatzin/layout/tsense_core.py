@@ -11,7 +11,7 @@ from hoatzin.layout.floorplan import Floorplan
 from hoatzin.netlist import tsense_core as N
 
 TOP    = "tsense_core"
-PROBES = ["A", "B", "S", "RB"]
+PROBES = ["A", "B", "S", "RB", "R"]
 
 # quiet nets are routed first and kept apart from the supply side; the mirror's
 # gate and cascode sources keep apart from the ground side as well
@@ -96,7 +96,7 @@ def groups(plan, devices):
             raise ValueError(f"the ratio array holds {''.join(RATIO).count(code)} units of {name}, "
                              f"not {int(devices[name]['units'])}")
     ratio = plan.array("U", "nfet", *size("MN1"), RATIO, {"1": terminals("MN1"), "2": terminals("MN2")})
-    island = ratio + [[chain("RP")] + lone("MSN", "nfet") + lone("MK", "nfet")]
+    island = ratio + [[chain("RP")] + lone("MSN", "nfet") + lone("MKA", "nfet")] + series("MK", 4)
 
     column = [
         [chain("RR")],

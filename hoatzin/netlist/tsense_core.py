@@ -49,6 +49,7 @@ MOS = {
     "MSU":  ("R",   "VSS", "VDD", "VDD"),
     "MSN":  ("R",   "N",   "VSS", "VSS"),
     "MK":   ("G",   "R",   "VSS", "VSS"),
+    "MKA":  ("VDD", "R",   "A",   "VSS"),
     "MPR":  ("PR",  "G",   "VDD", "VDD"),
     "MPCR": ("VREF", "VCP", "PR", "VDD"),
     "MNR":  ("RB",  "RB",  "VSS", "VSS"),

@@ -66,7 +66,8 @@ FIXED = {
     "CF":   {"kind": "pcap", "w": 10.0, "l": 10.0, "units": 4},
     "MSU":  {"kind": "pfet", "w": 0.5, "l": 20.0, "units": 1, "series": 10},
     "MSN":  {"kind": "nfet", "w": 1.0, "l": 8.0, "units": 2},
-    "MK":   {"kind": "nfet", "w": 0.42, "l": 2.0, "units": 1},
+    "MK":   {"kind": "nfet", "w": 1.0, "l": 8.0, "units": 1, "series": 16},
+    "MKA":  {"kind": "nfet", "w": 1.0, "l": 8.0, "units": 1},
     "CREF": {"kind": "mim", "w": 22.0, "l": 22.0},
     "CARM": {"kind": "mim", "w": 16.0, "l": 16.0},
 }
@@ -75,13 +76,17 @@ NOTES = {
     "RP":  "Six segments of the length that the pair solve gives.",
     "RF":  "RF and CF low-pass the tail gate GF, so the tail no longer cancels the diode at G inside the loop's bandwidth.",
     "MSU": "A chain of long pfets, always on, pulls R up; MSN pulls it down once the core runs.",
+    "MK":  ("A weak kick: a single 0.42/2 nfet pulled G 300 to 400 mV below its running value, drove B away "
+            "from A and left the core in a relaxation cycle of about 1 MHz. The chain's 128 um of channel "
+            "lies beyond the tables, so the start-up bench holds it."),
+    "MKA": "Lifts A while the kick is on, so B and A rise together and the OTA stays in its input range.",
     "RR":  "Whole segments of RP's length, as many as hold VREF flattest over tt, ss and ff.",
 }
 
 SECTIONS = {
     "PTAT core": ("MN1", "MN2", "MP1", "MP2", "MPC1", "MPC2", "MPB", "MPX", "MNX", "MNB", "CCP", "RP", "CB"),
     "OTA":       ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M3B", "M4B", "MD", "RF", "CF"),
-    "Start-up":  ("MSU", "MSN", "MK"),
+    "Start-up":  ("MSU", "MSN", "MK", "MKA"),
     "Reference": ("MPR", "MPCR", "RR", "MNR", "CREF", "CARM"),
 }
 

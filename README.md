@@ -4,7 +4,7 @@ hoatzin-sizer is a Python gm/ID sizing tool for SKY130 1.8 V analog blocks. Its 
 
 ## 1 Design
 
-The central cell `tsense_core` holds the PTAT core, its OTA, the start-up branch and the reference. A beta multiplier with an 8:1 nfet pair in one p-well sets about 100 nA across RP. Cascoded pfet mirrors copy it, and the OTA drives their common gate G through a diode-connected pfet, with CB from B to VSS as the dominant pole. The OTA tail is mirrored from G through RF and CF, a low-pass filter that keeps the tail from cancelling the diode at G. The input pair's well sits on T. A chain of long pfets arms the kick device MK, which sinks current from G until the bias copy MSN shows that the core runs. The reference copy drives RR and the diode MNR, with VARM tapped from RR. RR is 3.5 times RP, so VREF sits near 0.69 V and stays flat with the resistor's temperature coefficient (sizing file of commit e562a82). Every size in sizing/tsense_core.toml comes from the sizing tool of Section 3.
+The central cell `tsense_core` holds the PTAT core, its OTA, the start-up branch and the reference. A beta multiplier with an 8:1 nfet pair in one p-well sets about 100 nA across RP. Cascoded pfet mirrors copy it, and the OTA drives their common gate G through a diode-connected pfet, with CB from B to VSS as the dominant pole. The OTA tail is mirrored from G through RF and CF, a low-pass filter that keeps the tail from cancelling the diode at G. The input pair's well sits on T. A chain of long pfets raises R, which turns on the kick until the bias copy MSN shows that the core runs. The kick is weak, sixteen 1/8 um nfets in series from G to VSS, and MKA, a 1/8 um nfet from VDD to A, lifts A with it, so that B does not run away from A and the core does not fall into a relaxation cycle (doc/design_review.rst, Section 12). The reference copy drives RR and the diode MNR, with VARM tapped from RR. RR is 3.5 times RP, so VREF sits near 0.69 V and stays flat with the resistor's temperature coefficient (sizing file of commit e562a82). Every size in sizing/tsense_core.toml comes from the sizing tool of Section 3.
 
 The ports of `tsense_core` are listed in the table below.
 
@@ -61,7 +61,7 @@ The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread 
 
 In the same run the forced power-up start missed the steady period by 5.5 to 29.6 % at the six corners, because tsense_core does not settle after the VDD ramp (doc/design_review.rst, Section 7). The comparator bench gave an arming delay of 0.267 to 0.282 us, an offset of -0.25 mV on its 0.5 mV sweep step and a strobe of 77.0 to 90.8 MHz at five corners. At ff and 50 °C its ramp source started above VARM, which had fallen with VREF, and gave no figure. The source now starts 60 mV lower, and a `signoff sim` of the bench at ff, 50 °C and ss, 0 °C then gave 0.263 and 0.283 us, -0.25 mV, and 93.6 and 77.0 MHz.
 
-The arming window does not hold under mismatch. The sizing tool predicts a trip-point sigma of 18.7 mV for the arming comparator and 10.7 mV for the StrongARM from the kit's mismatch models, 21.5 mV for their difference, and the Monte Carlo of runs/offset.toml gave 13.5 and 10.6 mV over 20 seeds. A `signoff sim` of the comparator bench on the schematic of commit bf7cad1 gave the margins below, each the window less the arming trip and the ramp's travel during the arming delay, against the four sigmas that Section 5.2 of the architecture asks for.
+The arming window does not hold under mismatch. The sizing tool predicts a trip-point sigma of 18.7 mV for the arming comparator and 10.7 mV for the StrongARM from the kit's mismatch models, 21.5 mV for their difference, and the Monte Carlo of runs/offset.toml gave 21.9 and 10.0 mV over 20 seeds on the sizing files of the start-up change (13.5 and 10.6 mV on those before it, whose seeds drew other values). A `signoff sim` of the comparator bench on the schematic of commit bf7cad1 gave the margins below, each the window less the arming trip and the ramp's travel during the arming delay, against the four sigmas that Section 5.2 of the architecture asks for.
 
 | Corner | Window | Travel | Left | Margin |
 |---|---|---|---|---|
@@ -132,11 +132,11 @@ hoatzin/readout.py turns a period P and the period P27 read at 27 °C on the sam
 | connectivity.py | net extraction of the drawn metal |
 | rulecheck.py | count of the deep n-well islands and of the closed p-tap rings around them |
 
-The ratio pair is a 5 by 5 common-centroid array, one band a row, with MN1 in the centre, eight MN2 units round it and sixteen dummies. RP, MSN and MK share the band above it inside the island. The column beside the island holds the other groups, packed first fit in the floorplan's order into bands 3 um apart, at the column width of least area. The mirrors, the cascodes and the OTA's pairs are interdigitated rows with end dummies. CB and CARM lie over the island and CREF over the column. A met4 tab and a via stack bring each top plate down to a met2 pad, and a via2 does the same for each bottom plate.
+The ratio pair is a 5 by 5 common-centroid array, one band a row, with MN1 in the centre, eight MN2 units round it and sixteen dummies. RP, MSN and MKA share the band above it inside the island, and the sixteen links of MK follow in four bands of four. The column beside the island holds the other groups, packed first fit in the floorplan's order into bands 3 um apart, at the column width of least area. The mirrors, the cascodes and the OTA's pairs are interdigitated rows with end dummies. CB and CARM lie over the island and CREF over the column. A met4 tab and a via stack bring each top plate down to a met2 pad, and a via2 does the same for each bottom plate.
 
 The router lays a grid of 0.5 um pitch over the cell and draws 0.2 um wires with 0.33 um pads at vias and ends, so that routes of two nets on distinct nodes keep li1's spacing. A node near a pin reaches it by a bridge as wide as a pad, or by a via1 set into the pin and a met2 bridge, and a wire may leave that node only where it makes no notch with the pin or the bridge. The search is A* with a cost for each step, twice that against a layer's direction (met1 runs in x, met2 in y), four times on li1, and four for a via. A step near a net of a class kept apart from the route's own costs more. The floorplan keeps the quiet nets A, B, S, VREF and VARM apart from the supply side and off the pfets' wells, and the mirror's nets G, PA, PB and PR apart from the quiet nets and the ground side. A net that cannot be joined moves to the front of the order. After four tries the router stops with an error naming the net, and nothing is drawn until every net is routed. VDD and VSS are routed like the other nets, so met3 and met4 carry only the MIM plates, their tabs and their landings.
 
-After routing, the floorplan draws a VDD well under the supply side's wiring, clear of the island, the nfets, the resistors and the quiet nets, which takes that wiring's capacitance off the substrate. It then extracts the drawn metal and stops with an error when two nets touch or a net is open.
+After routing, the floorplan draws a VDD well under the supply side's wiring, clear of the island, the nfets, the resistors and the quiet nets, which takes that wiring's capacitance off the substrate. Where that well meets a pfet's well on a short span or at a corner, it would leave a neck under the well's minimum width or a gap under its spacing, so the floorplan cuts the shield back there and checks again, and stops with an error if cutting cannot clear it. A bridge into a pin is refused when it would leave a notch against the pin's own metal, such as a pad past a rail's end beside the stripe that drops onto that rail. It then extracts the drawn metal and stops with an error when two nets touch or a net is open.
 
 `python -m hoatzin.layout.rulecheck GDS CELL` prints deep_nwell, the number of deep n-well polygons, and guard_ring, the number of them inside a closed ring of p-tap, which a cut of any width opens. An unreadable file, a missing cell or an empty one stops it with an error and no figure, and `--require` makes it fail when either count is zero. signoff/tsense.toml runs it as the rings bench, whose two rows signoff cannot measure (signoff/pending).
 

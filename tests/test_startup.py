@@ -3,13 +3,17 @@
 # ---------------------------------------------------------------------------
 
 import re
-import subprocess
-from pathlib import Path
+import sys
 
-from conftest import ROOT, SIZING, run_deck
+import pytest
+
+from conftest import MODELS, ROOT, SIZING, run_deck
 from hoatzin.netlist import tsense_core as writer
 
-FAST = ROOT / "benches" / "startup.sp"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import startup  # noqa: E402
+
 SLOW = ROOT / "benches" / "startup_slow.sp"
 
 
@@ -22,12 +26,28 @@ def without_kick(text):
     return KICK.sub(r"\1 \2 VSS ", text)
 
 
+def header(folder, process="tt", temp=27, vdd=1.8):
+    path = folder / "header.spice"
+    path.write_text(f".lib {MODELS} {process}\n.temp {temp}\n.param vdd={vdd}\n")
+    return path
+
+
+def bench(folder, netlist, vdd=1.8):
+    logs = startup.simulate(folder, startup.decks(header(folder, vdd=vdd), netlist, vdd))
+    found = {}
+    for line in startup.figures(logs, vdd):
+        name, value = (word.strip() for word in line.split("="))
+        found[name] = value if value == "failed" else float(value)
+    return found
+
+
 def test_core_without_kick_is_failed(tmp_path, simulator):
     path = tmp_path / "core.spice"
     writer.write(SIZING, path)
     path.write_text(without_kick(path.read_text()))
-    figures, log = run_deck(tmp_path, FAST, path)
-    assert figures.get("settle_us") == "failed", log[-3000:]
+    figures = bench(tmp_path, path)
+    assert figures["settle_us"] == "failed"
+    assert figures["settle_nom_us"] == "failed"
     assert 50 < figures["running_s_mv"] < 80
     figures, log = run_deck(tmp_path, SLOW, path)
     assert figures.get("settle_ms") == "failed", log[-3000:]
@@ -83,47 +103,94 @@ def test_wide_short_kick_leaks_just_past_limit(tmp_path, simulator):
 
 
 # ---------------------------------------------------------------------------
-# Control blocks of the start-up deck, on set values
+# Figures from set logs
 # ---------------------------------------------------------------------------
 
 
-def block(first, last):
-    """Lines of the start-up deck from the one starting with first up to,
-    not including, the one starting with last."""
-    lines = FAST.read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(first))
-    end = next(index for index, line in enumerate(lines) if index > start and line.startswith(last))
-    return lines[start:end]
+def ramp_log(swing_mv, settle_us, final=1e-6, running=0.06):
+    return (f"running_v = {running}\nsettle_s = {settle_us * 1e-6}\nfinal_error = {final}\n"
+            f"swing_v = {swing_mv * 1e-3}\n")
 
 
-def run_block(folder, values, lines):
-    text = "\n".join(["* block test", ".control", *[f"let {name} = {value}" for name, value in values.items()],
-                      *lines, ".endc", ".end", ""])
-    path = Path(folder) / "block.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    return {match[1]: match[2] for match in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", log)}, log
+def kick_log(lifted=0.6, before=0.06, running=0.06, swing_mv=0.0):
+    return (f"running_v = {running}\nbefore_v = {before}\nlifted_v = {lifted}\nstep_v = 0.0002\n"
+            f"swing_v = {swing_mv * 1e-3}\n")
 
 
-GREATEST = ("* greatest swing", "let unsettled")
+def picked(order, kick=None):
+    logs = {name: ramp_log(value, 10 * value) for name, value in zip(("low", "nom", "high"), order)}
+    logs["kick"] = kick or kick_log()
+    return dict((word.strip() for word in line.split("=")) for line in startup.figures(logs, 1.8))
 
 
-def test_greatest_swing_and_settling_in_every_position(tmp_path, simulator):
-    lines = block(*GREATEST) + ["print swing_mv settle_worst"]
+def test_greatest_swing_and_settling_in_every_position():
     for order in ((3.0, 1.0, 2.0), (1.0, 3.0, 2.0), (1.0, 2.0, 3.0)):
-        values = {f"swing_{supply}_mv": value for supply, value in zip(("low", "nom", "high"), order)}
-        values.update({f"settle_{supply}_us": 10 * value for supply, value in zip(("low", "nom", "high"), order)})
-        found, log = run_block(tmp_path, values, lines)
-        assert float(found["swing_mv"]) == 3.0, (order, log[-800:])
-        assert float(found["settle_worst"]) == 30.0, (order, log[-800:])
+        found = picked(order)
+        assert float(found["swing_mv"]) == 3.0, order
+        assert float(found["settle_us"]) == 30.0, order
 
 
-def test_kick_that_misses_r_fails(tmp_path, simulator):
-    lines = ["let kick_swing_mv = 0.02"] + block("if (kick_r_v", "if unsettled")
-    cases = {1e6: "failed", 0.0: "failed", 0.049: "failed", 1.81: "failed", 0.051: "0.02", 1.79: "0.02"}
-    for level, expected in cases.items():
-        found, log = run_block(tmp_path, {"kick_r_v": level, "kick_supply": 1.8}, lines)
-        value = found.get("kick_swing_mv")
-        assert value is not None, log[-800:]
-        assert value == expected or float(value) == float(expected), (level, log[-800:])
+def test_unsettled_supply_fails_the_settling_time():
+    logs = {"low": ramp_log(0.1, 40), "nom": ramp_log(0.1, 30, final=0.011), "high": ramp_log(0.1, 20),
+            "kick": kick_log()}
+    found = dict((word.strip() for word in line.split("=")) for line in startup.figures(logs, 1.8))
+    assert found["settle_us"] == "failed" and found["settle_nom_us"] == "failed"
+    logs["nom"] = ramp_log(0.1, 30, final=0.0099)
+    found = dict((word.strip() for word in line.split("=")) for line in startup.figures(logs, 1.8))
+    assert float(found["settle_us"]) == 40.0
+
+
+def test_kick_that_misses_r_or_a_running_core_fails():
+    cases = {
+        kick_log(lifted=1e6): "failed",
+        kick_log(lifted=0.0): "failed",
+        kick_log(lifted=0.049): "failed",
+        kick_log(lifted=1.81): "failed",
+        kick_log(before=0.0): "failed",
+        kick_log(before=0.0607): "failed",
+        kick_log(lifted=0.051, swing_mv=0.02): "0.02000",
+        kick_log(lifted=1.79, before=0.0605, swing_mv=0.02): "0.02000",
+    }
+    for log, expected in cases.items():
+        assert picked((1.0, 1.0, 1.0), log)["kick_swing_mv"] == expected, log
+
+
+@pytest.mark.parametrize("log", ["", "running_v = 0.06\nsettle_s = 1e-05\nfinal_error = 1e-06\n",
+                                 "running_v = 0.06\nsettle_s = 1e-05\nfinal_error = 1e-06\nswing_v = nan\n",
+                                 "running_v = 0.06\nsettle_s = 1e-05\nfinal_error = 1e-06\nswing_v = 1\nswing_v = 2\n"])
+def test_missing_or_garbled_figure_fails(log):
+    logs = {"low": log, "nom": ramp_log(0.1, 30), "high": ramp_log(0.1, 20), "kick": kick_log()}
+    with pytest.raises(startup.StartupError):
+        startup.figures(logs, 1.8)
+
+
+# ---------------------------------------------------------------------------
+# Wire resistance folded
+# ---------------------------------------------------------------------------
+
+EXTRACTED = """* extracted
+.subckt tsense_core VDD VSS VREF VARM G VCP
+X0 s__a_1t0 a__label4xt2 b VSS sky130_fd_pr__nfet_01v8 ad=0.1 w=14 l=5
+X1 s RP_1__w_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.99
+Rw0 s s__a_1t0 29.7
+Rw1 a a__label4xt2 3.8e+06
+Cw0 s__a_1t0 a__label4xt2 1.5e-15
+Cw1 a a__label4xt2 2e-18
+.ends tsense_core
+"""
+
+
+def test_fold_joins_each_net_and_keeps_devices_and_capacitance():
+    text, count = startup.fold(EXTRACTED)
+    assert count == 2
+    lines = text.splitlines()
+    assert "X0 s a b VSS sky130_fd_pr__nfet_01v8 ad=0.1 w=14 l=5" in lines
+    assert "X1 s RP_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.99" in lines
+    assert "Cw0 s a 1.5e-15" in lines
+    assert not any(line.startswith(("Rw", "Cw1")) for line in lines)
+
+
+@pytest.mark.parametrize("line", ["Rw9 s a 10", "Lx s a 1n", "+ w=1", "Cw9 s"])
+def test_fold_refuses_what_it_cannot_fold(line):
+    with pytest.raises(startup.StartupError):
+        startup.fold(EXTRACTED.replace(".ends", f"{line}\n.ends"))

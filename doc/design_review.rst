@@ -868,8 +868,75 @@ The start-up bench ramps VDD from 0 V in 10 us at 1.62, 1.8 and 1.98 V with
 steps of at most 20 ns and runs 110 us past the ramp. It prints the
 settling time of S within 1 % and the peak-to-peak swing of S over the
 last 20 us. A fourth core at 1.8 V takes one forced kick of 1 uA for
-200 ns into R at 70 us, and its swing is read over the same 20 us. R is
+200 ns into R, and its swing is read 30 us later over 20 us. R is
 labelled in the layout, so the bench reaches it on the extracted core.
+
+The extracted core carries 18,346 wire resistors, each between two pieces
+of one net. A 120 us ramp of one extracted core at 20 ns steps had reached
+only 10.4 us after 100 s, and the first form of the bench, four cores in
+one deck, ran past signoff's 30 minutes at every corner in the CI run of
+commit 66a7e9a. benches/startup.py therefore folds each net of the
+extraction into one node, keeping every device and the capacitance between
+nets, and runs the three ramps and the kick at once, each in its own
+folder with one thread. The kick run starts from the running operating
+point and fires the kick at 5 us. Each run of the folded core took 14 to
+15 s at tt, 0 °C. The fold was held against the whole extraction at one
+point, the ramp to 1.8 V at tt, 0 °C, on the extracted netlist of the CI
+run of commit 66a7e9a. The folded core settled within 1 % in 40.11 us
+and the whole extraction, a run of 560 s, in 40.09 us. Both swung under
+0.02 mV over the last 20 us, and the running S read 60.15 mV folded and
+60.45 mV whole, since the wiring adds a little resistance to RP's path.
+
+The spec check of the CI run of commit 4f4440f gave the figures below on
+the folded extraction. Every swing is under 0.0001 mV, against 0.5 mV,
+and the kick row read 0.00001 mV at most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 16 16
+
+   * - Corner
+     - Settled, 1.62 V
+     - Settled, 1.8 V
+     - Settled, 1.98 V
+     - Greatest swing
+     - S moved by the kick
+   * - tt, 0 °C
+     - 48.45 us
+     - 40.11 us
+     - 35.06 us
+     - 0.00005 mV
+     - 0.164 mV
+   * - tt, 50 °C
+     - 47.30 us
+     - 39.74 us
+     - 34.99 us
+     - 0.00003 mV
+     - 0.210 mV
+   * - ss, 0 °C
+     - 51.46 us
+     - 42.28 us
+     - 36.75 us
+     - 0.00006 mV
+     - 0.159 mV
+   * - ss, 50 °C
+     - 50.62 us
+     - 42.15 us
+     - 36.86 us
+     - 0.00002 mV
+     - 0.191 mV
+   * - ff, 0 °C
+     - 45.81 us
+     - 38.19 us
+     - 33.54 us
+     - 0.00004 mV
+     - 0.173 mV
+   * - ff, 50 °C
+     - 44.40 us
+     - 37.62 us
+     - 33.32 us
+     - 0.00002 mV
+     - 0.238 mV
 
 .. list-table::
    :header-rows: 1
@@ -895,7 +962,8 @@ about 4.4 us. The powerup bench releases its forced states at 12 us, so a
 reading starts while the core is still starting. With VREF near 0 V the
 block reset after 5.2 us at ff, 50 °C, and elsewhere the second period
 read long while the core and VREF settled. The design's figures below
-come from a `signoff sim` of the powerup bench on the schematic. Two
+come from a `signoff sim` of the powerup bench on the schematic, and the
+spec check of the CI run of commit 4f4440f gave the same. Two
 changes were tried on copies of the netlist, with the same bench's deck
 run by ngspice at some corners outside the repository, and neither was
 kept. Each figure is the worse of the second and third periods against the

@@ -32,34 +32,42 @@ The ports of `tsense` are listed in the table below.
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 226509b, on the netlist of tsense_core that Magic extracted with resistance and capacitance from the routed layout of Section 3.5, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V).
+The figures below come from the spec check of `.ci/run` on a fresh clone of commit 4f4440f, on the netlist of tsense_core that Magic extracted with resistance and capacitance from the routed layout of Section 3.5, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V). That run was stopped before its fault check, since signoff took the start-up swing for a figure printed in the wrong unit.
 
 | Figure | Limit | Worst | Range |
 |---|---|---|---|
-| psrr_10k | at least 40 dB | 49.6 dB at ss, 0 °C | 49.6 to 53.4 dB |
-| loop phase margin | at least 45° | 70.5° at ss, 50 °C | 70.5 to 72.1° |
-| loop gain margin | at least 10 dB | 19.6 dB at ff, 50 °C | 19.6 to 20.7 dB |
-| start-up, 10 us ramp | at most 100 us (stretch) | 63.8 us at ss, 0 °C | 50.0 to 63.8 us |
-| start-up, 10 ms ramp | at most 10.1 ms | 6.73 ms at ss, 0 °C | 6.05 to 6.73 ms |
-| coupling into B | at most 6 fF | 1.47 fF | |
-| bounding box of tsense_core | none for the cell | 87.33 by 134.33 um, 11,731 um2 | |
+| psrr_10k | at least 40 dB | 47.8 dB at ss, 0 °C | 47.8 to 51.1 dB |
+| loop phase margin | at least 45° | 70.3° at ss, 50 °C | 70.3 to 71.9° |
+| loop gain margin | at least 10 dB | 19.6 dB at ff, 50 °C | 19.6 to 20.8 dB |
+| start-up swing of S, last 20 us, 1.62, 1.8 and 1.98 V | at most 0.5 mV | 0.00006 mV at ss, 0 °C | 0.00002 to 0.00006 mV |
+| swing of S 30 us after a forced kick | at most 0.5 mV | 0.00001 mV | 0 to 0.00001 mV |
+| start-up, 10 us ramp, the slowest of three supplies | at most 100 us (stretch) | 51.5 us at ss, 0 °C | 44.4 to 51.5 us |
+| start-up, 10 ms ramp | at most 10.1 ms | 6.79 ms at ss, 0 °C | 6.05 to 6.79 ms |
+| coupling into B | at most 6 fF | 1.88 fF | |
+| bounding box of tsense_core | none for the cell | 87.33 by 141.02 um, 12,315 um2 | |
 
-DRC, LVS and extraction pass, and the ring_spacing, ring_deleted, dnwell_deleted and ratio_4to1 faults were caught. Against the channel-routed layout of commit e562a82 the psrr figure rose by 3.2 dB and the cell shrank by 13 % (doc/design_review.rst, Section 9). In that run pytest took 511 s, the spec check 3,078 s and the fault check 1,023 s of wall time on eight cores, and `.ci/run` 80 minutes in all. The fault check took 242 s in the CI run of e562a82; in this one the ratio_4to1 copy ran two simulations at a time.
+DRC, LVS and extraction passed in that run. The start-up bench runs the extracted core with its wire resistance folded into its nets, and at tt, 0 °C and 1.8 V the folded core settled within 0.02 us of the whole extraction (doc/design_review.rst, Section 12). At 1.8 V the core settled in 37.6 to 42.3 us, and at 1.98 V in 33.3 to 36.9 us. The forced kick moved S by 0.16 to 0.24 mV at most before it settled again. Against the channel-routed layout of commit e562a82 the psrr figure of commit 226509b rose by 3.2 dB and the cell shrank by 13 % (doc/design_review.rst, Section 9). With the weak kick's seventeen devices drawn in, the layout of this run has 1.8 dB less psrr at ss, 0 °C and 584 um2 more area than that of commit 226509b.
 
-The whole sensor runs on its schematic, which this layout did not change. The figures below come from the CI run of commit e562a82. The readout's correction was fitted to the tt rows of a `signoff sim` run of the trim bench in the work tree of that commit, which gave the same periods, so the tt rows read zero and the ss and ff rows are the test.
+The whole sensor runs on its schematic. The figures below come from the spec check of the same run. The readout's correction was fitted to the tt rows of a `signoff sim` run of the trim bench in the work tree of commit e562a82, which read zero there, so the ss and ff rows are the test.
 
 | Corner | Period | Period at 27 °C | Error after trim | Line sensitivity |
 |---|---|---|---|---|
-| tt, 0 °C | 56.022 us | 47.889 us | 0.000 °C | -0.273 °C/V |
-| tt, 50 °C | 42.144 us | 47.889 us | 0.000 °C | -0.343 °C/V |
-| ss, 0 °C | 57.070 us | 48.794 us | +0.029 °C | -0.302 °C/V |
-| ss, 50 °C | 42.955 us | 48.794 us | -0.065 °C | -0.135 °C/V |
-| ff, 0 °C | 54.977 us | 46.975 us | -0.074 °C | -0.485 °C/V |
-| ff, 50 °C | 41.342 us | 46.975 us | -0.011 °C | -0.370 °C/V |
+| tt, 0 °C | 56.022 us | 47.889 us | -0.000 °C | -0.270 °C/V |
+| tt, 50 °C | 42.155 us | 47.889 us | -0.047 °C | -0.389 °C/V |
+| ss, 0 °C | 57.070 us | 48.794 us | +0.029 °C | -0.299 °C/V |
+| ss, 50 °C | 42.943 us | 48.794 us | -0.011 °C | -0.645 °C/V |
+| ff, 0 °C | 54.963 us | 46.975 us | -0.034 °C | -0.358 °C/V |
+| ff, 50 °C | 41.342 us | 46.975 us | -0.011 °C | -0.160 °C/V |
 
-The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread by +0.56 to +0.66 °C at 0 °C and -0.54 to -0.61 °C at 50 °C. In the same run the mean supply current at 27 °C was 1.855 uA at tt, 1.809 uA at ss and 1.962 uA at ff, against 5 uA. The ramp held 0.011 to 0.078 mV at the end of a reset, at 1.62 and 1.98 V at ss, 0 °C and ff, 50 °C, against ±0.1 mV. At tt the period falls by 0.580 %/K about 27 °C, against the 0.583 %/K that the tool predicts with the resistor's coefficient. With MN2 cut to four units the ratio_4to1 fault read -2.42 to +2.28 °C, outside the row at all six corners.
+The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread by +0.60 to +0.66 °C at 0 °C and -0.55 to -0.59 °C at 50 °C. One strobe is about 0.04 °C, and the line sensitivity of a corner moves by a few strobes across the sweep. At ss, 50 °C the 1.98 V reading ran 46 strobes against 53 at 1.8 V and read 0.116 °C lower. In the same run the mean supply current at 27 °C was 1.855 uA at tt, 1.809 uA at ss and 1.962 uA at ff, against 5 uA. The ramp held 0.022 to 0.075 mV at the end of a reset, at 1.62 and 1.98 V at ss, 0 °C and ff, 50 °C, against ±0.1 mV. In the CI run of commit e562a82 the period at tt fell by 0.580 %/K about 27 °C, against the 0.583 %/K that the tool predicts with the resistor's coefficient, and in that of commit 226509b the ratio_4to1 fault, MN2 cut to four units, read -2.42 to +2.28 °C, outside the row at all six corners.
 
-In the same run the forced power-up start missed the steady period by 5.5 to 29.6 % at the six corners, because tsense_core does not settle after the VDD ramp (doc/design_review.rst, Section 7). The comparator bench gave an arming delay of 0.267 to 0.282 us, an offset of -0.25 mV on its 0.5 mV sweep step and a strobe of 77.0 to 90.8 MHz at five corners. At ff and 50 °C its ramp source started above VARM, which had fallen with VREF, and gave no figure. The source now starts 60 mV lower, and a `signoff sim` of the bench at ff, 50 °C and ss, 0 °C then gave 0.263 and 0.283 us, -0.25 mV, and 93.6 and 77.0 MHz.
+The forced power-up start, latch set and StrongARM holding "above", met the steady period within 1 % at tt and ff at 0 °C only, as the table below gives. The core no longer cycles, but it is still starting when the bench releases its forced states at 12 us, and VREF settles with a time constant of about 4.4 us after it starts (doc/design_review.rst, Section 12).
+
+| Corner | tt, 0 °C | tt, 50 °C | ss, 0 °C | ss, 50 °C | ff, 0 °C | ff, 50 °C |
+|---|---|---|---|---|---|---|
+| worse of the second and third periods | 0.37 % | 2.34 % | 1.17 % | 3.35 % | 0.64 % | 88.2 % |
+
+The comparator bench gave an arming delay of 0.264 to 0.284 us, an offset of -0.25 mV on its 0.5 mV sweep step and a strobe of 77.0 to 93.6 MHz.
 
 The arming window does not hold under mismatch. The sizing tool predicts a trip-point sigma of 18.7 mV for the arming comparator and 10.7 mV for the StrongARM from the kit's mismatch models, 21.5 mV for their difference, and the Monte Carlo of runs/offset.toml gave 21.9 and 10.0 mV over 20 seeds on the sizing files of the start-up change (13.5 and 10.6 mV on those before it, whose seeds drew other values). A `signoff sim` of the comparator bench on the schematic of commit bf7cad1 gave the margins below, each the window less the arming trip and the ramp's travel during the arming delay, against the four sigmas that Section 5.2 of the architecture asks for.
 
@@ -182,7 +190,7 @@ Two commands do all the set-up on a fresh machine. The first builds the sensor a
     make signoff
     make test
 
-Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml`, `make check-slope` and `make window`, and prints signoff/pending. Nothing in CI fails on elapsed time. The budget of the architecture's Section 10.4 is a test instead: tests/test_budget.py sums the seconds recorded in runs/budget.toml over the runs that signoff/tsense.toml asks for, on two cores, and holds the sum under 50 minutes. By the records of the CI runs of commits e562a82 and 226509b it comes to 19,154 s, of which the refused Monte Carlo samples of the trim row make 11,160 s, so the test is a listed miss (project:ci_budget in signoff/pending). runs/budget.toml also holds the plan of Section 10.4 of the architecture, the readings, runs and form of every row, with full readings at 10 s plus 3.2 s a strobe at the 52 strobes of runs/readings.toml, short forms at an estimated 58 s, and the noise row at 2.17 times a quiet reading from the same record. `make budget` prints both sums, and the plan comes to 12,189 s on two cores, also a listed miss.
+Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml`, `make check-slope` and `make window`, and prints signoff/pending. Nothing in CI fails on elapsed time. The budget of the architecture's Section 10.4 is a test instead: tests/test_budget.py sums the seconds recorded in runs/budget.toml over the runs that signoff/tsense.toml asks for, on two cores, and holds the sum under 50 minutes. By the records of the CI runs of commits e562a82, 226509b and 4f4440f it comes to 20,171 s, of which the refused Monte Carlo samples of the trim row make 11,160 s, so the test is a listed miss (project:ci_budget in signoff/pending). runs/budget.toml also holds the plan of Section 10.4 of the architecture, the readings, runs and form of every row, with full readings at 10 s plus 3.2 s a strobe at the 52 strobes of runs/readings.toml, short forms at an estimated 58 s, and the noise row at 2.17 times a quiet reading from the same record. `make budget` prints both sums, and the plan comes to 13,206 s on two cores, also a listed miss.
 
 The targets are listed in the table below.
 
@@ -229,7 +237,7 @@ The repository is laid out as shown below.
 | hoatzin/budget.py | two-core CI budget |
 | hoatzin/netlist | schematic writers of tsense_core and tsense |
 | hoatzin/layout | device generators, placement, floorplan, router, net extraction, the deep n-well and guard ring check, and the floorplan of tsense_core |
-| benches | psrr, startup, startup_slow, residue and comparator decks, loop, coupling, rings, powerup, trim, line and supply scripts with their shared reading helper, the readings timer |
+| benches | psrr, startup_slow, residue and comparator decks, startup, loop, coupling, rings, powerup, trim, line and supply scripts with their shared reading helper, the readings timer |
 | signoff | configuration, locked limits, pending list |
 | tests | pytest, tests/cases (own inputs and the lookup tables), tests/faults (planted bugs) |
 | doc | design review |

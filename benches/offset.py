@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hoatzin.figures import FigureError, printed  # noqa: E402
+from hoatzin.figures import printed  # noqa: E402
 from hoatzin.lut.table import Library, model_library  # noqa: E402
 from hoatzin.sizing.core import SizingError  # noqa: E402
 from hoatzin.sizing.tsense import offsets  # noqa: E402
@@ -158,10 +158,7 @@ def decision_deck(netlist, models, sizing, vref_side=0.0):
 
 
 def figure(log, name):
-    try:
-        return printed(log, name)
-    except FigureError as error:
-        raise OffsetError(str(error)) from None
+    return printed(log, name, OffsetError)
 
 
 def trip(log):

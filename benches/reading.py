@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hoatzin.figures import FigureError, printed  # noqa: E402
+from hoatzin.figures import printed  # noqa: E402
 from hoatzin.models import xhigh_po  # noqa: E402
 
 CELL       = "tsense"
@@ -186,10 +186,7 @@ def simulate(run, name, text):
 def values(log, names):
     found = {}
     for name in names:
-        try:
-            value = printed(log, name)
-        except FigureError as error:
-            raise ReadingError(str(error)) from None
+        value = printed(log, name, ReadingError)
         if value <= 0:
             raise ReadingError(f"{name} = {value} is not positive")
         found[name] = value

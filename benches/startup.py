@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hoatzin.figures import FigureError, printed  # noqa: E402
+from hoatzin.figures import printed  # noqa: E402
 
 CELL     = "tsense_core"
 SUPPLIES = {"low": 0.9, "nom": 1.0, "high": 1.1}
@@ -181,10 +181,7 @@ def simulate(folder, texts):
 
 
 def value(log, name, where):
-    try:
-        return printed(log, name)
-    except FigureError as error:
-        raise StartupError(f"{where}: {error}") from None
+    return printed(log, name, StartupError, where)
 
 
 def ramp_figures(log, name):

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hoatzin import files
-from hoatzin.figures import FigureError, printed
+from hoatzin.figures import printed
 
 FIGURES = ("window_mv", "arm_offset_mv", "arm_delay_us", "slope_mv_per_us", "strobe_mhz")
 CORNER  = re.compile(r"^(tt|ss|ff)_(\d+)c$")
@@ -50,10 +50,7 @@ def read_toml(path, what):
 
 
 def figure(log, name, where):
-    try:
-        return printed(log, name)
-    except FigureError as error:
-        raise WindowError(f"{where}: {error}") from None
+    return printed(log, name, WindowError, where)
 
 
 def bench_figures(log, where):

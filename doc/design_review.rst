@@ -887,6 +887,13 @@ and the whole extraction, a run of 560 s, in 40.09 us. Both swung under
 0.02 mV over the last 20 us, and the running S read 60.15 mV folded and
 60.45 mV whole, since the wiring adds a little resistance to RP's path.
 
+A chain of sixteen 0.42/3.36 um links, with a fifth of the gate area on
+R, was run on a copy of the schematic at the six corners and three
+supplies with the first form of the bench. It held no cycle and settled
+in 25 to 35 us, but the forced kick then moved S by 29 to 48 mV, against
+0.26 mV with the 1/8 um links at ff, 0 °C, so a disturbance on R reaches
+the core far more easily. It was not kept.
+
 The spec check of the CI run of commit 4f4440f gave the figures below on
 the folded extraction. Every swing is under 0.0001 mV, against 0.5 mV,
 and the kick row read 0.00001 mV at most.
@@ -938,6 +945,15 @@ and the kick row read 0.00001 mV at most.
      - 0.00002 mV
      - 0.238 mV
 
+`signoff sim signoff/crossings.toml startup` ran the bench at the seven
+crossings of Section 10.8 of the architecture, in the work tree of commit
+c42ce8b, on Magic's extraction with capacitance only, which that
+configuration asks for. The ramps go to 0.9, 1 and 1.1 times the
+corner's VDD, so the crossings at 1.62 and 1.98 V also ran 1.458 and
+2.178 V. The core started at all of them. The greatest swing was 0.0002 mV
+at ss, 0 °C and 1.458 V, the kick's swing 0 mV, and the slowest start
+66.0 us at the same point, against 100 us.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 30 22
@@ -947,12 +963,16 @@ and the kick row read 0.00001 mV at most.
      - Covered by
    * - A kick that pulls G too far starts a relaxation cycle of about
        1 MHz, which a bench with 1 us steps and the small-signal loop bench
-       cannot see. The 0.42/2 kick with MKA beside it still cycled at ff,
-       0 °C and 1.98 V, with S swinging 27.3 mV over the last 20 us.
+       cannot see. On the schematic the 0.42/2 kick with MKA beside it
+       still cycled at ff, 0 °C and 1.98 V, with S swinging 27.3 mV over
+       the last 20 us, but on the extracted core it settled at all six
+       corners in the fault check of the CI run of commit c42ce8b.
      - The weak kick chain and MKA above.
      - The startup_swing and startup_kick rows on the extracted core at six
-       corners, and the strong_kick fault, which restores the single
-       0.42/2 kick and must fail startup_swing.
+       corners, and the strong_kick fault, which restores the start-up of
+       commit 598749b, the single 0.42/2 kick without MKA, and must fail
+       startup_swing. On the extracted core that start-up cycled at ff and
+       tt at 0 °C and 1.98 V, with swings of 30.5 and 28.3 mV.
 
 The power-up row is still missed. At ff, 50 °C and 1.8 V tsense_core alone
 began to pull G down 18 us after VDD began to rise, because the MSU chain

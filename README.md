@@ -148,7 +148,7 @@ After routing, the floorplan draws a VDD well under the supply side's wiring, cl
 
 `python -m hoatzin.layout.rulecheck GDS CELL` prints deep_nwell, the number of deep n-well polygons, and guard_ring, the number of them inside a closed ring of p-tap, which a cut of any width opens. An unreadable file, a missing cell or an empty one stops it with an error and no figure, and `--require` makes it fail when either count is zero. signoff/tsense.toml runs it as the rings bench, whose two rows signoff cannot measure (signoff/pending).
 
-Three faults in tests/faults guard the island. ring_spacing cuts a 0.1 um slot in the guard ring's tap and must fail drc. ring_deleted leaves the guard ring out and dnwell_deleted the deep n-well, and each must fail the ring check run with `--require`.
+Three faults in tests/faults guard the island. ring_spacing cuts a 0.1 um slot in the guard ring's tap and must fail drc. ring_deleted leaves the guard ring out and dnwell_deleted the deep n-well, and each must fail the ring check run with `--require`. strong_kick brings back the start-up of commit 598749b, one 0.42/2 kick device without MKA, and must fail the startup_swing row.
 
 ## 4 Benches of the whole sensor
 

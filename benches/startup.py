@@ -170,13 +170,14 @@ def simulate(folder, texts):
         (place / "run.sp").write_text(text)
         running[name] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, text=True,
                                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    logs = {}
-    for name, process in running.items():
-        log, _ = process.communicate()
+
+    # wait for every run before judging one, so a failure leaves none running
+    logs = {name: process.communicate()[0] for name, process in running.items()}
+    for name, log in logs.items():
         (Path(folder) / name / "ngspice.txt").write_text(log)
+    for name, process in running.items():
         if process.returncode:
             raise StartupError(f"{name}: ngspice exited with {process.returncode}, see {Path(folder) / name}")
-        logs[name] = log
     return logs
 
 

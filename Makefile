@@ -99,7 +99,7 @@ offset: $(NETLIST_TOP) | venv
 # reads the comparator and trim benches of the last sign-off run
 window: | venv
 	$(PYTHON) -m hoatzin.sizing.window $(SIZING_TOP) build/signoff/tsense/spec/comparator runs/budget.toml \
-		runs/offset.toml --trim build/signoff/tsense/spec/trim
+		--trim build/signoff/tsense/spec/trim
 
 crossings: $(NETLIST) $(GDS)
 	for bench in psrr loop startup startup_slow; do signoff sim signoff/crossings.toml $$bench || exit 1; done

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# comparator.py   Arming comparator and strobe of tsense, driven alone
+# comparator.py   Preamplifier, arming window and strobe of tsense
 # ---------------------------------------------------------------------------
 
 import math
@@ -16,22 +16,28 @@ from hoatzin.files import read_toml  # noqa: E402
 ROOT    = Path(__file__).resolve().parents[1]
 DECK    = Path(__file__).with_name("comparator.sp")
 SIZING  = ROOT / "sizing" / "tsense.toml"
-FIGURES = ("arm_offset_mv", "arm_delay_us", "strobe_mhz", "varm_v", "window_mv", "slope_mv_per_us")
+FIGURES = ("slope_mv_per_us", "preamp_gain", "preamp_tau_us", "lag_mv", "arm_offset_mv", "arm_delay_us",
+           "travel_mv", "strongarm_trip_mv", "lead_mv", "strobe_mhz")
 
 
 def deck(header, netlist):
     """The deck's body under the run's models and the whole sensor's netlist,
-    which holds the comparator and ring subcircuits that the body drives."""
+    which holds the subcircuits that the body drives."""
     title, body = DECK.read_text().split("\n", 1)
     return "\n".join([title, f".include \"{header}\"", f".include \"{netlist}\"", body])
 
 
 def figures(log):
-    return {name: printed(log, name) for name in FIGURES}
+    found = {name: printed(log, name) for name in FIGURES}
+    for name in ("slope_mv_per_us", "preamp_gain", "preamp_tau_us", "strobe_mhz"):
+        if found[name] <= 0:
+            raise ValueError(f"{name} = {found[name]:.6g} is not positive")
+    return found
 
 
 def offset_sigma(path=SIZING):
-    """Predicted sigma of the two trip points' difference, in mV."""
+    """Predicted sigma of the two stages' offset difference at their own
+    inputs, the preamplifier's outputs, in mV."""
     value = read_toml(path, "sizing").get("predicted", {}).get("offset_difference_sigma_mv")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise ValueError(f"{path}: no positive offset_difference_sigma_mv under [predicted]")
@@ -39,11 +45,14 @@ def offset_sigma(path=SIZING):
 
 
 def margin(found, sigma_mv):
-    """The window left after the arming comparator's trip and the ramp's
-    travel during its delay, in sigmas of the offset difference."""
-    travel = found["slope_mv_per_us"] * found["arm_delay_us"]
-    left = found["window_mv"] - found["arm_offset_mv"] - travel
-    return travel, left, left / sigma_mv
+    """The window between the arming stage's firing and the StrongARM's
+    trip, at the ramp, and the same in sigmas of the offset difference
+    referred through the corner's own gain."""
+    if sigma_mv <= 0 or found["preamp_gain"] <= 0:
+        raise ValueError("the sigma and the preamplifier's gain must be positive")
+    left = found["lead_mv"] + found["strongarm_trip_mv"]
+    sigma_ramp = sigma_mv / found["preamp_gain"]
+    return left, sigma_ramp, left / sigma_ramp
 
 
 def main():
@@ -62,16 +71,17 @@ def main():
             raise ValueError(f"ngspice exited with {done.returncode}, see {folder / 'comparator_ngspice.txt'}")
         found = figures(log)
         sigma = offset_sigma()
-        travel, left, sigmas = margin(found, sigma)
+        left, sigma_ramp, sigmas = margin(found, sigma)
     except (OSError, ValueError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    print(f"travel_mv = {travel:.4g}")
     print(f"window_left_mv = {left:.4g}")
     print(f"offset_difference_sigma_mv = {sigma:.4g}")
+    print(f"sigma_ramp_mv = {sigma_ramp:.4g}")
     print(f"window_margin_sigma = {sigmas:.4g}")
+    print(f"arm_decided = {int(left <= 0)}")
     return 0
 
 

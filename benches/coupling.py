@@ -13,7 +13,7 @@ from hoatzin.netlist.tsense_core import SUPPLY_CHAINS, SUPPLY_SIDE  # noqa: E402
 
 # Nets that Magic leaves unnamed, such as the resistor chains' inner nodes,
 # cannot be sorted by side and are left out of the sums.
-VICTIMS     = ("A", "B", "S", "VREF", "VARM")
+VICTIMS     = ("A", "B", "S", "VREF")
 SCALE       = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE       = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum]?)[a-z]*", re.I)
 

@@ -38,7 +38,8 @@ def main():
         log, seconds = R.simulate(run, "line", text)
         R.confirm_law(log, run, tag(SUPPLIES[0]), law)
         tags = ["27c"] + [tag(supply) for supply in SUPPLIES]
-        found = R.values(log, [f"period_{name}_us" for name in tags] + [f"strobes_{name}" for name in tags])
+        found = R.values(log, [f"period_{name}_us" for name in tags] + [f"strobes_{name}" for name in tags]
+                         + [f"lag_{tag(supply)}_mv" for supply in (SUPPLIES[0], SUPPLIES[-1])])
         readings = {supply: table.error(found[f"period_{tag(supply)}_us"], found["period_27c_us"], run.celsius)
                     for supply in SUPPLIES}
         slope = sensitivity(readings)
@@ -50,6 +51,8 @@ def main():
     print(f"sensitivity_c_per_v = {slope:.4f}")
     for name in tags:
         print(f"strobes_{name} = {found[f'strobes_{name}']:.0f}")
+    for supply in (SUPPLIES[0], SUPPLIES[-1]):
+        print(f"lag_{tag(supply)}_mv = {found[f'lag_{tag(supply)}_mv']:.4f}")
     print(f"line: ngspice took {seconds:.0f} s for {len(SUPPLIES) + 1} readings")
     return 0
 

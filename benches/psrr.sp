@@ -8,7 +8,7 @@
 * second AC run at 1 Hz reads with 1 A injected at VREF and the hold removed.
 
 vsupply vdd  0 dc {vdd} ac 1
-xdut    vdd  0 vref varm g vcp tsense_core
+xdut    vdd  0 vref g vcp tsense_core
 chold   vref hold 1
 vhold   hold 0 dc 0 ac 0
 iinject 0 vref dc 0 ac 0

@@ -139,7 +139,20 @@ def ramp(tag, half, after=SETTLED):
             f"meas tran opened when v(xdut.reset)={half:g} fall=2",
             f"let period_{tag} = (opened - released)*1e6",
             f"echo \"period_{tag}_us = $&period_{tag}\"",
-            *strobes(tag, f"{half:g}", "released", "opened")]
+            *strobes(tag, f"{half:g}", "released", "opened"),
+            *lag(tag)]
+
+
+def lag(tag):
+    """The ramp's travel from VREF to the preamplifier's balance, at the
+    ramp's slope over the microsecond before it passes VREF."""
+    return [f"meas tran crossed_{tag} when v(xdut.ramp)=v(xdut.vref) rise=1 td=$&released",
+            f"meas tran balanced_{tag} when v(xdut.op)=v(xdut.on) rise=1 td=$&crossed_{tag}",
+            f"let before_{tag} = crossed_{tag} - 1u",
+            f"meas tran early_{tag} find v(xdut.ramp) at=$&before_{tag}",
+            f"meas tran sharp_{tag} find v(xdut.ramp) at=$&crossed_{tag}",
+            f"let lag_{tag} = (balanced_{tag} - crossed_{tag})*(sharp_{tag} - early_{tag})*1e9",
+            f"echo \"lag_{tag}_mv = $&lag_{tag}\""]
 
 
 def strobes(tag, half, start, end):

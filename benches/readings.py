@@ -72,7 +72,9 @@ def run(kind, netlist, models):
     names = {"points":    f"points_{kind}",
              "strobes":   f"strobes_{kind}",
              "strobe_ns": f"strobe_ns_{kind}",
-             "period_us": f"period_{kind}_us"}
+             "period_us": f"period_{kind}_us",
+             "armed":     f"armed_{kind}",
+             "latched":   f"latched_{kind}"}
     try:
         found = R.values(log, names.values())
     except R.ReadingError as error:
@@ -111,7 +113,8 @@ def render(results, netlist, command):
             "# one ramp as the period benches do: from the operating point with EN low",
             "# through EN release to the first opening of the reset switch, where the",
             "# run stops. Seconds are wall time, models loaded once; strobes are the",
-            "# CLKB falls from ARM's rise to the latch's set edge.",
+            "# CLKB falls from ARM's rise to the latch's set edge; armed_us and",
+            "# latched_us are the times of the arming and deciding edges.",
             "",
             'generator = "benches/readings.py"',
             f'netlist   = "{netlist}"',
@@ -120,11 +123,13 @@ def render(results, netlist, command):
             ""]
     for kind, seconds, values in results:
         rows += [f"[reading.{kind}]",
-                 f"seconds   = {seconds:.1f}",
-                 f"points    = {int(values['points'])}",
-                 f"strobes   = {int(values['strobes'])}",
-                 f"strobe_ns = {values['strobe_ns']:.2f}",
-                 f"period_us = {values['period_us']:.5f}",
+                 f"seconds    = {seconds:.1f}",
+                 f"points     = {int(values['points'])}",
+                 f"strobes    = {int(values['strobes'])}",
+                 f"strobe_ns  = {values['strobe_ns']:.2f}",
+                 f"period_us  = {values['period_us']:.5f}",
+                 f"armed_us   = {values['armed'] * 1e6:.5f}",
+                 f"latched_us = {values['latched'] * 1e6:.5f}",
                  ""]
     return "\n".join(rows)
 

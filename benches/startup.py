@@ -113,7 +113,7 @@ def ramp_deck(header, netlist, level):
     level is the running reference."""
     lines = head(f"startup: 10 us ramp to {level:.4g} V", header, netlist) + [
         f"vsupply vdd 0 dc {level:.6g} pwl(0 0 {RAMP:g} {level:.6g})",
-        f"xcore vdd 0 vref varm g vcp {CELL}",
+        f"xcore vdd 0 vref g vcp {CELL}",
         ""]
     return "\n".join(lines + control([
         f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
@@ -132,7 +132,7 @@ def kick_deck(header, netlist, level):
     current, width = KICK
     lines = head(f"startup: forced kick at {level:.4g} V", header, netlist) + [
         f"vsupply vdd 0 dc {level:.6g}",
-        f"xcore vdd 0 vref varm g vcp {CELL}",
+        f"xcore vdd 0 vref g vcp {CELL}",
         f"ikick 0 xcore.r dc 0 pulse(0 {current:g} {KICK_AT:g} 1n 1n {width:g} 1)",
         ""]
     after = KICK_AT + 30e-6

@@ -7,7 +7,7 @@
 * netlist at ss and 0 C.
 
 vslow slow 0 dc {vdd} pwl(0 0 10m {vdd})
-xslow slow 0 slow_vref slow_varm slow_g slow_vcp tsense_core
+xslow slow 0 slow_vref slow_g slow_vcp tsense_core
 
 .control
 set num_threads=1

@@ -12,36 +12,61 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import comparator as C  # noqa: E402
 
-LOG = """arm_offset_mv = -0.25
-arm_delay_us = 0.2794
-strobe_mhz = 80.6
-varm_v = 0.6808
-window_mv = 10.02
-slope_mv_per_us = 13.32
+LOG = """slope_mv_per_us = 14.11
+preamp_gain = 19.37
+preamp_tau_us = 0.541
+lag_mv = 18.58
+arm_offset_mv = -4.125
+arm_delay_us = 0.0778
+travel_mv = 1.098
+strongarm_trip_mv = 0.526
+lead_mv = 1.772
+strobe_mhz = 86.08
 """
 
 
 def test_margin_by_hand():
     found = C.figures(LOG)
-    travel, left, sigmas = C.margin(found, 2.0)
-    assert travel == pytest.approx(13.32 * 0.2794)
-    assert left == pytest.approx(10.02 + 0.25 - 13.32 * 0.2794)
-    assert sigmas == pytest.approx(left / 2.0)
+    left, sigma_ramp, sigmas = C.margin(found, 5.632)
+    assert left == pytest.approx(1.772 + 0.526)
+    assert sigma_ramp == pytest.approx(5.632 / 19.37)
+    assert sigmas == pytest.approx((1.772 + 0.526) * 19.37 / 5.632)
 
 
 def test_margin_just_either_side_of_four_sigma():
     found = C.figures(LOG)
-    _, left, _ = C.margin(found, 1.0)
-    assert C.margin(found, left / 4 * 0.999)[2] > 4
-    assert C.margin(found, left / 4 * 1.001)[2] < 4
+    left = found["lead_mv"] + found["strongarm_trip_mv"]
+    at_four = left * found["preamp_gain"] / 4
+    assert C.margin(found, at_four * 0.999)[2] > 4
+    assert C.margin(found, at_four * 1.001)[2] < 4
 
 
-@pytest.mark.parametrize("text", [LOG.replace("slope_mv_per_us = 13.32\n", ""),
-                                  LOG.replace("window_mv = 10.02", "window_mv = wide"),
-                                  LOG + "window_mv = 10.02\n"])
+def test_lower_gain_narrows_the_margin():
+    found = C.figures(LOG)
+    low = {**found, "preamp_gain": 15.0}
+    high = {**found, "preamp_gain": 25.0}
+    assert C.margin(low, 5.632)[2] < C.margin(found, 5.632)[2] < C.margin(high, 5.632)[2]
+
+
+def test_late_arming_leaves_no_window():
+    found = {**C.figures(LOG), "lead_mv": -0.8}
+    left, _, sigmas = C.margin(found, 5.632)
+    assert left < 0 and sigmas < 0
+
+
+@pytest.mark.parametrize("text", [LOG.replace("lead_mv = 1.772\n", ""),
+                                  LOG.replace("lead_mv = 1.772", "lead_mv = early"),
+                                  LOG + "lead_mv = 1.772\n",
+                                  LOG.replace("preamp_gain = 19.37", "preamp_gain = 0"),
+                                  LOG.replace("slope_mv_per_us = 14.11", "slope_mv_per_us = -14.11")])
 def test_garbled_log_fails(text):
     with pytest.raises(ValueError):
         C.figures(text)
+
+
+def test_zero_sigma_fails():
+    with pytest.raises(ValueError):
+        C.margin(C.figures(LOG), 0.0)
 
 
 def test_sigma_from_the_committed_sizing():

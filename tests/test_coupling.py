@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import coupling  # noqa: E402
 
 NETLIST = """* hand-built extraction
-.subckt tsense_core VDD VSS VREF VARM G VCP
+.subckt tsense_core VDD VSS VREF G VCP
 X0 b a s VSS sky130_fd_pr__nfet_01v8 w=14 l=5
 C0 b VCP 2f
 C1 GF b__3 1.5e-15
@@ -27,7 +27,6 @@ C6 s VDD 0.25f
 C7 net_45_34 b 9f
 C8 VREF O3 0.5f
 C10 VREF T 4f
-C9 varm__2 VDD 1.25f
 .ends
 """
 
@@ -52,7 +51,7 @@ def test_sums_match_a_hand_count(tmp_path):
     assert values["a_from_supply_ff"] == pytest.approx(0.7)
     assert values["s_from_supply_ff"] == pytest.approx(0.25)
     assert values["vref_from_supply_ff"] == pytest.approx(0.5)
-    assert values["varm_from_supply_ff"] == pytest.approx(1.25)
+    assert set(values) == {f"{victim.lower()}_from_supply_ff" for victim in ("A", "B", "S", "VREF")}
 
 
 def test_pair_is_counted_in_either_order():
@@ -77,7 +76,7 @@ def test_netlist_without_capacitors_fails(tmp_path):
 
 
 def test_missing_victim_fails(tmp_path):
-    code, values = figures(tmp_path, "C0 b VCP 2f\nC1 a G 1f\nC2 s G 1f\nC3 VREF G 1f\n")
+    code, values = figures(tmp_path, "C0 b VCP 2f\nC1 a G 1f\nC2 s G 1f\n")
     assert code != 0 and not values
 
 

@@ -52,6 +52,7 @@ def test_top_cell_carries_every_port_label(core):
     found = labels(layout, tops[0])
     for net in netlist.PORTS + PROBES:
         assert net in found, net
+    assert set(found) == set(netlist.PORTS) | set(floorplan.PROBES)
 
 
 def test_labels_sit_on_their_metal(core):

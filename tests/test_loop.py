@@ -97,7 +97,7 @@ def test_garbled_sweep_fails(tmp_path):
 # Netlist split
 # ---------------------------------------------------------------------------
 
-TOY = """.subckt tsense_core VDD VSS VREF VARM G VCP
+TOY = """.subckt tsense_core VDD VSS VREF G VCP
 XMD G G VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=8 m=1
 XM6 G O2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=1
 XMP1 PA G VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 m=1

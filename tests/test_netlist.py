@@ -4,8 +4,6 @@
 
 import re
 
-import pytest
-
 from conftest import CASES, SIZING
 from hoatzin.netlist import tsense_core as writer
 
@@ -18,7 +16,7 @@ def test_every_device_is_written(tmp_path):
     out = tmp_path / "core.spice"
     assert writer.main([str(SIZING), str(out)]) == 0
     text = out.read_text()
-    assert text.count(".subckt tsense_core VDD VSS VREF VARM G VCP") == 1
+    assert text.count(".subckt tsense_core VDD VSS VREF G VCP") == 1
     names = {line.split()[0] for line in device_lines(text)}
     for name in writer.MOS:
         assert f"X{name}" in names or any(n.startswith(f"X{name}_") for n in names)
@@ -26,14 +24,15 @@ def test_every_device_is_written(tmp_path):
     assert re.search(r"(?m)^XMN1 A A VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=5 m=1$", text)
 
 
-def test_resistor_chain_and_tap(tmp_path):
+def test_reference_chain(tmp_path):
     out = tmp_path / "core.spice"
     writer.main([str(SIZING), str(out)])
     sizes = writer.load(SIZING)
-    chain = [line for line in device_lines(out.read_text()) if line.startswith("XRR_")]
+    chain = [line.split() for line in device_lines(out.read_text()) if line.startswith("XRR_")]
     assert len(chain) == sizes["RR"]["segments"]
-    assert chain[0].split()[1] == "VREF" and chain[-1].split()[2] == "RB"
-    assert chain[sizes["RR"]["tap"] - 1].split()[2] == "VARM"
+    assert chain[0][1] == "VREF" and chain[-1][2] == "RB"
+    for index, (lower, upper) in enumerate(zip(chain, chain[1:]), start=1):
+        assert lower[2] == upper[1] == f"RR_{index}"
 
 
 def test_series_devices_chain(tmp_path):
@@ -69,14 +68,10 @@ def test_missing_file_fails(tmp_path):
     assert writer.main([str(tmp_path / "absent.toml"), str(tmp_path / "core.spice")]) == 1
 
 
-@pytest.mark.parametrize("position", ["first", "last"])
-def test_tap_outside_chain_fails(tmp_path, position):
-    sizes = writer.load(SIZING)["RR"]
-    tap = 0 if position == "first" else sizes["segments"]
+def test_unknown_device_fails(tmp_path):
     text = SIZING.read_text()
-    old = f"tap      = {sizes['tap']}"
-    assert old in text
-    failing(tmp_path, text.replace(old, f"tap      = {tap}"))
+    assert "[device.CARM]" not in text
+    failing(tmp_path, text + '\n[device.CARM]\nkind = "mim"\nw    = 16.0\nl    = 16.0\n')
 
 
 def test_negative_width_fails(tmp_path):

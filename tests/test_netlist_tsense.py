@@ -62,6 +62,28 @@ def test_stopped_ring_holds_the_strongarm_in_reset(tmp_path):
     assert levels[source] == 1
 
 
+def test_both_decisions_read_the_preamplifier(tmp_path):
+    """The ramp and VREF reach only the preamplifier; the arming stage and
+    the StrongARM both compare its outputs, OP before ON."""
+    text = written(tmp_path)
+    top = subcircuit(text, "tsense")
+    assert re.search(r"(?m)^xpre VDD VSS G VCP RAMP VREF OP ON NB tsense_preamp$", top)
+    assert re.search(r"(?m)^xarm VDD VSS NB OP ON ARM tsense_arm$", top)
+    assert re.search(r"(?m)^xsa VDD VSS CLKB OP ON S tsense_strongarm$", top)
+    users = [line.split()[0] for line in top.splitlines() if re.search(r" (RAMP|VREF) ", f" {line} ")]
+    assert sorted(users) == ["xcore", "xpre", "xramp"]
+
+
+def test_window_sink_sits_in_the_arming_stage(tmp_path):
+    text = written(tmp_path)
+    arm = subcircuit(text, "tsense_arm")
+    assert re.search(r"(?m)^XMW D1 NB VSS VSS ", arm)
+    assert re.search(r"(?m)^XM3 D1 D1 VDD VDD ", arm)
+    preamp = subcircuit(text, "tsense_preamp")
+    loads = re.findall(r"(?m)^XM[3-6] (O[PN]) (O[PN]) VDD VDD \S+ w=(\S+) ", preamp)
+    assert sorted(loads) == sorted([("ON", "ON", "8"), ("OP", "OP", "8"), ("ON", "OP", "7"), ("OP", "ON", "7")])
+
+
 def test_latch_clears_from_its_own_delay(tmp_path):
     logic = subcircuit(written(tmp_path), "tsense_logic")
     assert re.search(r"(?m)^XQ VDD VSS DR ENB QB Q tsense_nor3$", logic)

@@ -6,9 +6,11 @@ import tomllib
 
 import pytest
 
-from conftest import MODELS, ROOT, SIZING, TABLES
+from conftest import MODELS, ROOT, SIZING, TABLES, run_deck
+from hoatzin.netlist import tsense as netlist_writer
 from hoatzin.sizing import tsense as T
 from hoatzin.sizing.core import SizingError
+from hoatzin.sizing.mismatch import threshold_sigma
 
 TOP = ROOT / "sizing" / "tsense.toml"
 
@@ -33,7 +35,8 @@ def test_period_and_slope_by_hand(fresh):
     farads = cr["w"] * cr["l"] * cr["units"] * 2e-15
     assert predicted["cr_pf"] == pytest.approx(farads * 1e12)
     charge = predicted["copy_ratio"] * core["current_tt_27c_na"] * 1e-9
-    period = farads * core["vref_tt_27c_v"] / charge + predicted["delay_tt_27c_ns"] * 1e-9
+    ramp = core["vref_tt_27c_v"] + predicted["lag_tt_27c_mv"] * 1e-3
+    period = farads * ramp / charge + predicted["delay_tt_27c_ns"] * 1e-9
     assert predicted["period_tt_27c_us"] == pytest.approx(period * 1e6, rel=1e-4)
 
     # 1/T and the resistor's first-order term about 27 C; the pair's
@@ -62,18 +65,100 @@ def test_offsets_from_the_kit(fresh):
     pair = 5.856e-3 / (strongarm["M1"]["w"] * strongarm["M1"]["l"]) ** 0.5
     assert predicted["strongarm_offset_sigma_mv"] == pytest.approx(2 ** 0.5 * pair * 1e3, rel=1e-3)
     arm = sizing["part"]["arm"]["M1"]
-    alone = 2 ** 0.5 * 5.856e-3 / (arm["w"] * arm["l"]) ** 0.5 * 1e3
+    alone = 2 ** 0.5 * threshold_sigma(arm["kind"], arm["w"], arm["l"], MODELS) * 1e3
     assert predicted["arm_offset_sigma_mv"] > alone
     difference = (predicted["arm_offset_sigma_mv"] ** 2 + predicted["strongarm_offset_sigma_mv"] ** 2) ** 0.5
     assert predicted["offset_difference_sigma_mv"] == pytest.approx(difference, rel=1e-4)
 
 
-def test_window_follows_the_source_voltage(fresh):
+def test_window_lies_in_the_arming_stage(fresh):
+    """The sink pulls the mirror's diode side, so the stage trips below the
+    preamplifier's balance; the preamplifier's loads stay symmetric."""
+    sizing = tomllib.loads(fresh.read_text())
+    arm, preamp = sizing["part"]["arm"], sizing["part"]["preamp"]
+    assert arm["MW"]["units"] < arm["MT"]["units"]
+    assert preamp["M3"] == preamp["M4"] and preamp["M5"] == preamp["M6"]
+    assert preamp["M5"]["w"] < preamp["M3"]["w"]
+
+
+def test_window_and_margin_by_hand(fresh):
     predicted = tomllib.loads(fresh.read_text())["predicted"]
-    core = tomllib.loads(SIZING.read_text())["core"]
-    assert predicted["window_tt_27c_mv"] == pytest.approx((core["vref_v"] - core["varm_v"]) * 1e3, rel=2e-3)
-    assert predicted["window_ss_0c_mv"] / predicted["window_tt_27c_mv"] == pytest.approx(0.918, abs=0.01)
-    assert predicted["window_ff_0c_mv"] < predicted["window_tt_27c_mv"] < predicted["window_ff_50c_mv"]
+    assert predicted["window_tt_27c_mv"] == pytest.approx(predicted["arm_window_mv"] / predicted["gain_tt_27c"],
+                                                           rel=1e-4)
+    left = predicted["window_tt_27c_mv"] - predicted["arm_travel_mv"]
+    sigma = predicted["offset_difference_sigma_mv"] / predicted["gain_tt_27c"]
+    assert predicted["margin_tt_27c_sigma"] == pytest.approx(left / sigma, rel=1e-4)
+
+
+def test_window_grows_with_temperature(fresh):
+    """The sink's W is a difference of two gate voltages in weak inversion,
+    so it follows absolute temperature and is least at 0 C."""
+    predicted = tomllib.loads(fresh.read_text())["predicted"]
+    for process in ("tt", "ss", "ff"):
+        cold, warm, hot = (predicted[f"window_{process}_{temp}c_mv"] for temp in (0, 27, 50))
+        assert cold < warm < hot
+        assert cold / warm == pytest.approx(273.15 / 300.15, abs=0.05)
+
+
+def test_strobes_and_step_by_hand(fresh):
+    predicted = tomllib.loads(fresh.read_text())["predicted"]
+    step = predicted["strobe_mv"]
+    charge = predicted["charge_na"] * 1e-9
+    assert step == pytest.approx(charge / (predicted["cr_pf"] * 1e-12) * predicted["ring_period_ns"] * 1e-9 * 1e3,
+                                 rel=2e-3)
+    left = predicted["window_tt_27c_mv"] - predicted["arm_travel_mv"]
+    assert predicted["strobes_tt_27c"] == pytest.approx(left / step + 1, rel=1e-4)
+    assert predicted["quantisation_pct_tt_27c"] == pytest.approx(
+        predicted["ring_period_ns"] * 1e-3 / predicted["period_tt_27c_us"] * 100, rel=1e-4)
+
+
+PREAMP_DECK = """* preamplifier: gain, time constant and lag at one point
+vsupply vdd   0 dc {vdd}
+xcore   vdd   0 vref g vcp tsense_core
+efollow follow 0 vref 0 1
+vdiff   level follow dc 0 ac 1
+xpre    vdd   0 g vcp level vref op on nb tsense_preamp
+xarm    vdd   0 nb op on arm tsense_arm
+xsa     vdd   0 vdd op on s tsense_strongarm
+xramp   vdd   0 g vcp 0 vdd ramp tsense_ramp
+.ic v(ramp)=0.4
+.control
+set num_threads=1
+option noopiter
+dc vdiff -0.001 0.001 0.001
+let split = v(op) - v(on)
+meas dc below find split at=-0.001
+meas dc above find split at=0.001
+ac dec 40 1k 100meg
+let gain_ac = mag(v(op) - v(on))
+meas ac gain_low find gain_ac at=1k
+let corner = gain_low/sqrt(2)
+meas ac pole when gain_ac=corner fall=1
+tran 0.1n 6u 0 20n
+meas tran early find v(ramp) at=4u
+meas tran late find v(ramp) at=6u
+let gain = (dc1.above - dc1.below)/0.002
+let tau_us = 1/(2*pi*ac1.pole)*1e6
+let slope_mv_per_us = (late - early)/2*1e3
+print gain tau_us slope_mv_per_us
+.endc
+.end
+"""
+
+
+def test_gain_and_lag_against_ngspice(simulator, tmp_path):
+    """The tables' gain, output time constant and small-signal lag against
+    the preamplifier in ngspice at tt, 27 C and 1.8 V; a factor of 2 fails."""
+    netlist = tmp_path / "tsense.spice"
+    assert netlist_writer.main([str(SIZING), str(TOP), str(netlist)]) == 0
+    deck = tmp_path / "preamp.sp"
+    deck.write_text(PREAMP_DECK)
+    figures, log = run_deck(tmp_path, deck, netlist)
+    predicted = tomllib.loads(TOP.read_text())["predicted"]
+    assert figures["gain"] == pytest.approx(predicted["preamp_gain"], rel=0.2), log[-2000:]
+    assert figures["tau_us"] == pytest.approx(predicted["preamp_tau_us"], rel=0.3)
+    lag = figures["slope_mv_per_us"] * figures["tau_us"]
+    assert lag == pytest.approx(predicted["preamp_lag_mv"], rel=0.3)
 
 
 # ---------------------------------------------------------------------------
@@ -102,16 +187,6 @@ def test_core_without_currents_fails(tmp_path):
     path = tmp_path / "core.toml"
     path.write_text(text.replace("current_tt_50c_na", "current_xx_50c_na"))
     with pytest.raises(SizingError, match="lacks the branch currents"):
-        T.load_core(path)
-
-
-@pytest.mark.parametrize("tap", ["tap      = 0", "tap      = 1.5", "tap      = \"1\""])
-def test_core_without_a_whole_tap_fails(tmp_path, tap):
-    text = SIZING.read_text()
-    assert "tap      = 1\n" in text
-    path = tmp_path / "core.toml"
-    path.write_text(text.replace("tap      = 1\n", tap + "\n"))
-    with pytest.raises(SizingError, match="no tap"):
         T.load_core(path)
 
 

@@ -64,7 +64,7 @@ LIMIT_PA = 50.0
 # current that is not PTAT.
 LEAK_DECK = """* kick leakage
 vsupply vdd 0 dc {vdd}
-xdut vdd 0 vref varm g vcp tsense_core
+xdut vdd 0 vref g vcp tsense_core
 .control
 set num_threads=1
 op
@@ -169,7 +169,7 @@ def test_missing_or_garbled_figure_fails(log):
 # ---------------------------------------------------------------------------
 
 EXTRACTED = """* extracted
-.subckt tsense_core VDD VSS VREF VARM G VCP
+.subckt tsense_core VDD VSS VREF G VCP
 X0 s__a_1t0 a__label4xt2 b VSS sky130_fd_pr__nfet_01v8 ad=0.1 w=14 l=5
 X1 s RP_1__w_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=14.99
 Rw0 s s__a_1t0 29.7

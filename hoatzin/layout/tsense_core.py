@@ -15,7 +15,7 @@ PROBES = ["A", "B", "S", "RB", "R"]
 
 # quiet nets are routed first and kept apart from the supply side; the mirror's
 # gate and cascode sources keep apart from the ground side as well
-QUIET  = ("A", "B", "S", "VREF", "VARM")
+QUIET  = ("A", "B", "S", "VREF")
 MIRROR = ("G", "PA", "PB", "PR")
 APART  = [("quiet", "supply"), ("quiet", "mirror"), ("mirror", "ground")]
 ORDER  = list(QUIET) + ["RB", "T", "O1", "O2", "O3", "N", "R", "G", "GF", "VCP", "PA", "PB", "PR"]
@@ -58,10 +58,10 @@ def groups(plan, devices):
         return row(name, kind, "A" * int(devices[name]["units"]), {"A": name})
 
     def chain(name):
-        first, last, _, tap = N.CHAINS[name]
+        first, last, _ = N.CHAINS[name]
         used.add(name)
         return plan.resistor(name, devices[name]["length"], int(devices[name]["segments"]),
-                             N.chain_nets(name, devices[name], first, last, tap))
+                             N.chain_nets(name, devices[name], first, last))
 
     def pcap(name, per_row):
         plate, other = N.CAPS[name]
@@ -121,7 +121,7 @@ def groups(plan, devices):
     ]
 
     mims = []
-    for name, where, band in (("CB", "island", 0), ("CARM", "island", 2), ("CREF", "column", 0)):
+    for name, where, band in (("CB", "island", 0), ("CREF", "column", 0)):
         top, bottom = N.CAPS[name]
         if devices[name]["kind"] != "mim":
             raise ValueError(f"{name}: kind {devices[name]['kind']!r} is not a MIM capacitor")

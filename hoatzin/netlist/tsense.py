@@ -65,22 +65,39 @@ PARTS = {
         "caps": {"CR": ("RAMP", "VSS")},
         "gates": [],
     },
-    "arm": {
-        "ports": ("VDD", "VSS", "G", "INP", "INN", "OUT"),
+    "preamp": {
+        "ports": ("VDD", "VSS", "G", "VCP", "INP", "INN", "OP", "ON", "NB"),
         "mos": {
-            "MT": ("PT", "G",   "VDD", "VDD"),
-            "M1": ("D1", "INP", "PT",  "VDD"),
-            "M2": ("D2", "INN", "PT",  "VDD"),
-            "M3": ("D1", "D1",  "VSS", "VSS"),
-            "M4": ("D2", "D1",  "VSS", "VSS"),
-            "M5": ("O2", "D2",  "VSS", "VSS"),
-            "M6": ("O2", "G",   "VDD", "VDD"),
+            "MB1": ("PB",  "G",   "VDD", "VDD"),
+            "MB2": ("NB",  "VCP", "PB",  "VDD"),
+            "MB3": ("NB",  "NB",  "VSS", "VSS"),
+            "MT":  ("TL",  "NB",  "VSS", "VSS"),
+            "M1":  ("ON",  "INP", "TL",  "VSS"),
+            "M2":  ("OP",  "INN", "TL",  "VSS"),
+            "M3":  ("ON",  "ON",  "VDD", "VDD"),
+            "M4":  ("OP",  "OP",  "VDD", "VDD"),
+            "M5":  ("ON",  "OP",  "VDD", "VDD"),
+            "M6":  ("OP",  "ON",  "VDD", "VDD"),
+        },
+        "caps": {},
+        "gates": [],
+    },
+    "arm": {
+        "ports": ("VDD", "VSS", "NB", "INP", "INN", "OUT"),
+        "mos": {
+            "MT": ("TA", "NB",  "VSS", "VSS"),
+            "M1": ("D1", "INP", "TA",  "VSS"),
+            "M2": ("D2", "INN", "TA",  "VSS"),
+            "MW": ("D1", "NB",  "VSS", "VSS"),
+            "M3": ("D1", "D1",  "VDD", "VDD"),
+            "M4": ("D2", "D1",  "VDD", "VDD"),
+            "MC": ("D2", "D2",  "VDD", "VDD"),
+            "M5": ("O2", "D2",  "VDD", "VDD"),
+            "M6": ("O2", "NB",  "VSS", "VSS"),
         },
         "caps": {},
         "gates": [
-            ("XA1", "inv", ("O2", "A1")),
-            ("XA2", "inv", ("A1", "A2")),
-            ("XA3", "inv", ("A2", "OUT")),
+            ("XA1", "inv", ("O2", "OUT")),
         ],
     },
     "strobe": {
@@ -166,11 +183,12 @@ PARTS = {
 }
 
 TOP = [
-    ("xcore",   "tsense_core",      ("VDD", "VSS", "VREF", "VARM", "G", "VCP")),
+    ("xcore",   "tsense_core",      tuple(tsense_core.PORTS)),
     ("xramp",   "tsense_ramp",      ("VDD", "VSS", "G", "VCP", "RESET", "RESETB", "RAMP")),
-    ("xarm",    "tsense_arm",       ("VDD", "VSS", "G", "RAMP", "VARM", "ARM")),
+    ("xpre",    "tsense_preamp",    ("VDD", "VSS", "G", "VCP", "RAMP", "VREF", "OP", "ON", "NB")),
+    ("xarm",    "tsense_arm",       ("VDD", "VSS", "NB", "OP", "ON", "ARM")),
     ("xstrobe", "tsense_strobe",    ("VDD", "VSS", "G", "ARM", "Q", "CLKB")),
-    ("xsa",     "tsense_strongarm", ("VDD", "VSS", "CLKB", "RAMP", "VREF", "S")),
+    ("xsa",     "tsense_strongarm", ("VDD", "VSS", "CLKB", "OP", "ON", "S")),
     ("xlogic",  "tsense_logic",     ("VDD", "VSS", "G", "VCP", "EN", "S", "Q", "RESET", "RESETB", "OUT")),
 ]
 

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-PORTS = ["VDD", "VSS", "VREF", "VARM", "G", "VCP"]
+PORTS = ["VDD", "VSS", "VREF", "G", "VCP"]
 
 MODELS = {
     "nfet":     "sky130_fd_pr__nfet_01v8",
@@ -60,14 +60,13 @@ CAPS = {
     "CF":   ("GF",   "VDD"),
     "CB":   ("B",    "VSS"),
     "CREF": ("VREF", "VSS"),
-    "CARM": ("VARM", "VSS"),
 }
 
-# Resistor chains: first end, last end, body, and the net at the tap.
+# Resistor chains: first end, last end, body.
 CHAINS = {
-    "RP": ("S",    "VSS", "VSS", None),
-    "RR": ("VREF", "RB",  "VSS", "VARM"),
-    "RF": ("G",    "GF",  "VSS", None),
+    "RP": ("S",    "VSS", "VSS"),
+    "RR": ("VREF", "RB",  "VSS"),
+    "RF": ("G",    "GF",  "VSS"),
 }
 
 # Nets that follow VDD, and the chains whose inner nets do; the tail node T
@@ -98,17 +97,11 @@ def number(value):
     return f"{value:g}"
 
 
-def chain_nets(name, size, first, last, tap):
+def chain_nets(name, size, first, last):
     segments = int(size["segments"])
     if segments < 1:
         raise ValueError(f"{name}: segments must be at least 1")
-    nets = [first] + [f"{name}_{index}" for index in range(1, segments)] + [last]
-    if tap is not None:
-        position = int(size["tap"])
-        if not 0 < position < segments:
-            raise ValueError(f"{name}: tap {position} lies outside 1..{segments - 1}")
-        nets[position] = tap
-    return nets
+    return [first] + [f"{name}_{index}" for index in range(1, segments)] + [last]
 
 
 def lines(devices):
@@ -139,11 +132,11 @@ def lines(devices):
         else:
             raise ValueError(f"{name}: kind {size['kind']!r} is not a capacitor")
 
-    for name, (first, last, body, tap) in CHAINS.items():
+    for name, (first, last, body) in CHAINS.items():
         size = devices[name]
         if size["kind"] != "xhigh_po":
             raise ValueError(f"{name}: kind {size['kind']!r} is not a resistor")
-        nets = chain_nets(name, size, first, last, tap)
+        nets = chain_nets(name, size, first, last)
         for index in range(len(nets) - 1):
             out.append(f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} {body} {MODELS['xhigh_po']} "
                        f"l={number(size['length'])}")

@@ -143,7 +143,7 @@ def core_point(sizing_path, models, process, temp):
         xhigh_po.write(Path(folder, "xhigh_po_tc.spice"), command="hoatzin.sizing.check")
         text = "\n".join([f"* core at {process}, {temp} C", ".include xhigh_po_tc.spice",
                           f".lib {models} {process}", f".temp {temp}",
-                          ".include core.spice", "vsupply vdd 0 1.8", "xdut vdd 0 vref varm g vcp tsense_core",
+                          ".include core.spice", "vsupply vdd 0 1.8", "xdut vdd 0 vref g vcp tsense_core",
                           ".control", "set num_threads=1", "op",
                           "echo branch = $&@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id]",
                           "echo reference = $&v(vref)", "quit", ".endc", ".end", ""])

@@ -9,14 +9,14 @@ import sys
 import textwrap
 import time
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from hoatzin.lut.table import Library, TableError, model_library
-from hoatzin.models.xhigh_po import Law
 from hoatzin.sizing.core import SizingError, operate
 from hoatzin.sizing.mismatch import MismatchError, offset_sigma
 from hoatzin.sizing.pair import diode
-from hoatzin.sizing.tsense_core import RP_SEGMENTS, save, table
+from hoatzin.sizing.tsense_core import save, table
 
 # ---------------------------------------------------------------------------
 # Targets
@@ -33,13 +33,26 @@ TEMPS         = (0, 27, 50)
 
 COPY          = ("pfet", 2.0, 16.0)   # PTAT copies: ramp, delay, detector load
 COPY_VDS      = 0.2
-TAIL          = ("pfet", 2.0, 8.0)    # arming comparator tail, ring bias
+TAIL          = ("pfet", 2.0, 8.0)    # ring bias
 DETECTOR      = ("nfet", 1.0, 1.0)
 STARVE_N      = ("nfet", 1.0, 0.5)
 STARVE_P      = ("pfet", 1.0, 0.5)
 BIAS_DIODE    = 4.0                   # length of the ring's bias diodes, 1 um fingers
-INPUT         = ("pfet", 1.0, 0.5, 2)
 WINDOW_SIGMAS = 4.0                   # offset difference the arming window must hold
+
+SINK          = ("nfet", 1.0, 4.0)    # NB diode, tails and window sink, one copy each
+PREAMP_PAIR   = ("nfet", 2.0, 1.0, 2)
+PREAMP_LOAD   = ("pfet", 8.0, 1.0)    # diode load, one finger
+PREAMP_CROSS  = 7.0                   # cross-coupled load's finger, 7/8 of the diode
+PREAMP_TAIL   = 4                     # sink copies
+ARM_PAIR      = ("nfet", 4.0, 1.0)
+ARM_MIRROR    = ("pfet", 4.0, 1.0)
+ARM_TAIL      = 4
+ARM_WINDOW    = 3                     # sink copies into the mirror's diode
+ARM_CLAMP     = ("pfet", 1.0, 4.0)
+ARM_GATE      = ("pfet", 1.0, 0.5)
+STRONGARM     = ("pfet", 14.0, 0.3)
+RING_STAGES   = 5
 
 # devices the tables do not size: switches, cascodes, latches and gates,
 # checked by the period, power-up and comparator benches
@@ -50,10 +63,8 @@ FIXED = {
         "MSB": {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1},
         "MDM": {"kind": "nfet", "w": SWITCH[0] / 2, "l": SWITCH[1], "units": 1},
     },
-    "arm": {
-        "M3": {"kind": "nfet", "w": 0.5, "l": 1.0, "units": 1},
-        "M4": {"kind": "nfet", "w": 0.5, "l": 1.0, "units": 1},
-        "M5": {"kind": "nfet", "w": 0.5, "l": 1.0, "units": 1},
+    "preamp": {
+        "MB2": {"kind": "pfet", "w": 2.0, "l": 2.0, "units": 1},
     },
     "strobe": {
         **{name: {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1} for name in ("P0A", "P0B", "P1", "P2", "P3", "P4")},
@@ -64,8 +75,8 @@ FIXED = {
     },
     "strongarm": {
         "MT": {"kind": "pfet", "w": 2.0, "l": 0.15, "units": 1},
-        "M1": {"kind": "pfet", "w": 4.0, "l": 0.15, "units": 1},
-        "M2": {"kind": "pfet", "w": 4.0, "l": 0.15, "units": 1},
+        "M1": {"kind": STRONGARM[0], "w": STRONGARM[1], "l": STRONGARM[2], "units": 1},
+        "M2": {"kind": STRONGARM[0], "w": STRONGARM[1], "l": STRONGARM[2], "units": 1},
         "M3": {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1},
         "M4": {"kind": "pfet", "w": 1.0, "l": 0.15, "units": 1},
         **{name: {"kind": "nfet", "w": 0.5, "l": 0.15, "units": 1} for name in ("M5", "M6", "R1", "R2", "R3", "R4")},
@@ -88,7 +99,10 @@ NOTES = {
     "ramp.MSA": "MSA and MSB steer the charging current to ground during the reset, so no current flows through the switch and the reset leaves no I R step on CR.",
     "ramp.MDM": "Half-size dummy on the inverted pulse.",
     "logic.MDS": "MDS empties CD only once QB is high, so the reset outlasts the latch's own clearing.",
-    "strongarm.MT": "PMOS input pair, reset low; the ring's stopped phase holds it in reset. The pair is short and wide because at 1.62 V its gates at VREF leave it little overdrive, and a 2/0.5 pair did not resolve 20 mV within one strobe. Each output drives one inverter, since unequal loads gave an offset of 5.6 mV at 1.8 V and 10.8 mV at 1.98 V.",
+    "strongarm.MT": "PMOS input pair, reset low; the ring's stopped phase holds it in reset. Its gates sit one load VSG below VDD, on the preamplifier's outputs, so its overdrive does not follow VDD. Each output drives one inverter, since unequal loads gave an offset of 5.6 mV at 1.8 V and 10.8 mV at 1.98 V.",
+    "preamp.M3": "Diode loads M3 and M4 with the cross-coupled M5 and M6 at 7/8 of their width set the gain by a width ratio. Each is one wide finger, because the kit draws one threshold for all the fingers of an instance and a 1 um finger would put the cross pair's loop gain within a sigma of one.",
+    "arm.MW": "MW sinks three sink copies into the mirror's diode, so the stage trips while the preamplifier's output is still W below balance. W lies in the stage, never in the preamplifier's loads.",
+    "arm.MC": "MC holds D2 a little below D1 until the stage trips, which shortens the swing to M5's threshold and so the arming delay.",
 }
 
 # ---------------------------------------------------------------------------
@@ -156,7 +170,6 @@ def solve(core, tables, models):
     parts["ramp"]["MCH"] = mos(kind, finger, length, 1)
     parts["logic"]["MD1"] = mos(kind, finger, length, 1)
     parts["logic"]["MDL"] = mos(kind, finger, length, 1)
-    parts["arm"]["M6"] = mos(kind, finger, length, 1)
 
     # reset switch at ss, 0 C and the low supply; the tables hold 1 um fingers
     kind, drain = "nfet", 0.05
@@ -184,25 +197,36 @@ def solve(core, tables, models):
     cd_farads = mim_farads(cd, density) + detector.cgg
     delay_slow = cd_farads * detector.vgs / slow
 
-    delays, periods = {}, {}
-    for temp in TEMPS:
-        point = threshold("tt", temp, charge[temp])
-        delays[temp] = cd_farads * point.vgs / charge[temp]
-        periods[temp] = cr_farads * vref[temp] / charge[temp] + delays[temp]
-    slope = (periods[50] - periods[0]) / (50 * periods[27]) * 100
+    delays = {temp: cd_farads * threshold("tt", temp, charge[temp]).vgs / charge[temp] for temp in TEMPS}
 
-    # arming comparator and ring bias: 2/8 fingers at the mirror's gate
+    # ring bias: a 2/8 finger at the mirror's gate
     kind, finger, length = TAIL
     tail = operate(library, kind, length, finger, 1, "tt", 27, vds=0.4, vgs=gate)
-    parts["arm"]["MT"] = mos(kind, finger, length, 1)
     parts["strobe"]["MB0"] = mos(kind, finger, length, 1)
-    kind, finger, length, fingers = INPUT
-    pair = operate(library, kind, length, finger, fingers, "tt", 27, vds=0.5, current=tail.id / 2)
-    parts["arm"]["M1"] = mos(kind, finger, length, fingers)
-    parts["arm"]["M2"] = mos(kind, finger, length, fingers)
 
-    # trip-point offsets from the kit's mismatch models
-    arm_sigma, strongarm_sigma = offsets(library, parts, tail.id / 2, models)
+    # preamplifier, arming stage and StrongARM pair
+    parts["preamp"]["MB1"] = mos(*COPY, 1)
+    parts["preamp"]["MB3"] = mos(*SINK, 1)
+    parts["preamp"]["MT"] = mos(*SINK, PREAMP_TAIL)
+    parts["preamp"]["M1"] = parts["preamp"]["M2"] = mos(*PREAMP_PAIR)
+    parts["preamp"]["M3"] = parts["preamp"]["M4"] = mos(*PREAMP_LOAD, 1)
+    parts["preamp"]["M5"] = parts["preamp"]["M6"] = mos(PREAMP_LOAD[0], PREAMP_CROSS, PREAMP_LOAD[2], 1)
+    parts["arm"] = {
+        "MT": mos(*SINK, ARM_TAIL),
+        "M1": mos(*ARM_PAIR, 1),
+        "M2": mos(*ARM_PAIR, 1),
+        "MW": mos(*SINK, ARM_WINDOW),
+        "M3": mos(*ARM_MIRROR, 1),
+        "M4": mos(*ARM_MIRROR, 1),
+        "MC": mos(*ARM_CLAMP, 1),
+        "M5": mos(*ARM_GATE, 1),
+        "M6": mos(*SINK, ARM_TAIL),
+    }
+    parts["preamp"] = {name: dict(size) for name, size in parts["preamp"].items()}
+    stages = {(process, temp): preamplifier(library, parts, core, ratio, cr_farads, process, temp)
+              for process, temp in WINDOW_CORNERS}
+    arm_sigma, strongarm_sigma = offsets(library, parts, stages[("tt", 27)], models)
+    difference = math.hypot(arm_sigma, strongarm_sigma)
 
     # ring: bias diodes, then starving devices for the stage current
     nb = diode(library, "nfet", BIAS_DIODE, 1.0, 1, "tt", 27, tail.id)
@@ -216,6 +240,17 @@ def solve(core, tables, models):
         parts["strobe"][f"F{stage}"] = mos(STARVE_N[0], STARVE_N[1], STARVE_N[2], footer)
         parts["strobe"][f"H{stage}"] = mos(STARVE_P[0], STARVE_P[1], STARVE_P[2], header)
 
+    periods, lags = {}, {}
+    for temp in TEMPS:
+        stage = stages[("tt", temp)]
+        lags[temp] = stage.lag
+        periods[temp] = cr_farads * (vref[temp] + stage.lag) / charge[temp] + delays[temp]
+    slope = (periods[50] - periods[0]) / (50 * periods[27]) * 100
+    ring = ring_period(library, parts, gate)
+    nominal = stages[("tt", 27)]
+    strobe_mv = nominal.slope * ring * 1e3
+    strobes = max(nominal.window - nominal.travel, 0.0) * 1e3 / strobe_mv + 1
+
     predicted.update({
         "copy_ratio":          ratio,
         "charge_na":           charge[27] * 1e9,
@@ -226,48 +261,134 @@ def solve(core, tables, models):
         "delay_ss_0c_ns":      delay_slow * 1e9,
         "detector_ss_0c_v":    detector.vgs,
         "cd_ff":               cd_farads * 1e15,
-        "tail_na":             tail.id * 1e9,
-        "arm_pair_gm_id":      pair.gm_id,
+        "ring_bias_na":        tail.id * 1e9,
         "starve_footer_ua":    operate(library, STARVE_N[0], STARVE_N[2], STARVE_N[1], footer,
                                        "tt", 27, vds=0.3, vgs=nb.vgs).id * 1e6,
         "starve_header_ua":    operate(library, STARVE_P[0], STARVE_P[2], STARVE_P[1], header,
                                        "tt", 27, vds=0.3, vgs=pb.vgs).id * 1e6,
         "period_slope_pct_per_k": slope,
-        "arm_offset_sigma_mv":       arm_sigma * 1e3,
-        "strongarm_offset_sigma_mv": strongarm_sigma * 1e3,
-        "offset_difference_sigma_mv": math.hypot(arm_sigma, strongarm_sigma) * 1e3,
-        "window_sigmas":             WINDOW_SIGMAS,
+        "preamp_tail_na":      nominal.tail * 1e9,
+        "preamp_gain":         nominal.gain,
+        "preamp_lag_mv":       nominal.lag * 1e3,
+        "preamp_tau_us":       nominal.tau * 1e6,
+        "arm_window_mv":       nominal.window_out * 1e3,
+        "arm_travel_mv":       nominal.travel * 1e3,
+        "arm_offset_sigma_mv":        arm_sigma * 1e3,
+        "strongarm_offset_sigma_mv":  strongarm_sigma * 1e3,
+        "offset_difference_sigma_mv": difference * 1e3,
+        "window_sigmas":       WINDOW_SIGMAS,
+        "ring_period_ns":      ring * 1e9,
+        "strobe_mv":           strobe_mv,
+        "strobes_tt_27c":      strobes,
+        "quantisation_pct_tt_27c": ring / periods[27] * 100,
     })
-    for process, temp in WINDOW_CORNERS:
-        predicted[f"window_{process}_{temp}c_mv"] = window(core, process, temp) * 1e3
+    for (process, temp), stage in stages.items():
+        tag = f"{process}_{temp}c"
+        predicted[f"gain_{tag}"] = stage.gain
+        predicted[f"window_{tag}_mv"] = stage.window * 1e3
+        predicted[f"margin_{tag}_sigma"] = (stage.window - stage.travel) * stage.gain / difference
     for temp in TEMPS:
+        predicted[f"lag_tt_{temp}c_mv"] = lags[temp] * 1e3
         predicted[f"delay_tt_{temp}c_ns"] = delays[temp] * 1e9
         predicted[f"period_tt_{temp}c_us"] = periods[temp] * 1e6
     return parts, predicted
 
 
 # ---------------------------------------------------------------------------
-# Arming window
+# Preamplifier and arming window
 # ---------------------------------------------------------------------------
 
 WINDOW_CORNERS = [(process, temp) for process in ("tt", "ss", "ff") for temp in TEMPS]
+SUPPLY         = 1.8
 
 
-def gm_id_at(library, size, current):
-    """gm/ID of one instance at its current, from the 1 um finger's table at
-    the same current density, since the fixed devices' fingers have no table."""
-    density = current / (size["w"] * size["units"])
-    return operate(library, size["kind"], size["l"], 1.0, 1, "tt", 27, vds=0.4, current=density).gm_id
+@dataclass(frozen=True)
+class Stage:
+    tail:       float     # A
+    gain:       float
+    tau:        float     # s, at the outputs
+    slope:      float     # V/s of the ramp
+    lag:        float     # V at the input: slope times tau
+    window_out: float     # V at the outputs where the arming stage trips
+    window:     float     # the same at the input
+    travel:     float     # V at the input during the arming delay
 
 
-def offsets(library, parts, branch, models):
-    """Input-referred offset sigma of the arming comparator and the StrongARM."""
+def point(library, size, current, process, temp, vds, vsb=0.0):
+    """Operating point of one instance from the 1 um finger's table at the
+    same current density, scaled to the instance's width."""
+    width = size["w"] * size["units"]
+    one = operate(library, size["kind"], size["l"], 1.0, 1, process, temp, vds=vds, vsb=vsb,
+                  current=current / width)
+    return one, width
+
+
+def diode_point(library, size, current, process, temp):
+    vds = 0.8
+    for _ in range(4):
+        one, width = point(library, size, current, process, temp, vds)
+        vds = one.vgs
+    return one, width
+
+
+def preamplifier(library, parts, core, ratio, cr, process, temp):
+    """Gain, lag and arming window of the preamplifier and arming stage at
+    one corner and 1.8 V, with the core's branch current of that corner."""
+    summary, pre, arm = core["core"], parts["preamp"], parts["arm"]
+    branch = summary[f"current_{process}_{temp}c_na"] * 1e-9
+    sink = ratio * branch
+    tail = sink * pre["MT"]["units"]
+    side = tail / 2
+
+    # loads share the side's current by width at one VSG
+    load, cross = pre["M3"], pre["M5"]
+    share = load["w"] / (load["w"] + cross["w"])
+    diode, _ = diode_point(library, {**load, "w": 1.0, "units": 1}, side / (load["w"] + cross["w"]), process, temp)
+    common = SUPPLY - diode.vgs
+    vref = summary.get(f"vref_{process}_{temp}c_v", summary["vref_tt_27c_v"])
+    pair, _ = point(library, pre["M1"], side, process, temp, vds=max(common - 0.2, 0.1))
+    gm_in = pair.gm * pre["M1"]["w"] * pre["M1"]["units"]
+    g_out = diode.gm * (load["w"] - cross["w"]) + diode.gds * (load["w"] + cross["w"]) \
+        + pair.gds * pre["M1"]["w"] * pre["M1"]["units"]
+    gain = gm_in / g_out
+
+    # the arming stage's pair and the StrongARM's pair hang on each output
+    arm_pair, arm_width = point(library, arm["M1"], tail / 2, process, temp, vds=0.3)
+    strongarm = parts["strongarm"]["M1"]
+    sa = operate(library, strongarm["kind"], strongarm["l"], 1.0, 1, process, temp, vds=0.05, vgs=diode.vgs)
+    sa_width = strongarm["w"] * strongarm["units"]
+    cap = (diode.cgg * (load["w"] + cross["w"]) + arm_pair.cgg * arm_width + sa.cgg * sa_width
+           + pair.cgd * pre["M1"]["w"] * pre["M1"]["units"])
+    tau = cap / g_out
+    slope = ratio * branch / cr
+    lag = slope * tau
+
+    # window: the sink into the diode side moves the trip by W at the outputs
+    arm_tail, window_sink = sink * arm["MT"]["units"], sink * arm["MW"]["units"]
+    low, _ = point(library, arm["M1"], (arm_tail - window_sink) / 2, process, temp, vds=0.3)
+    high, _ = point(library, arm["M2"], (arm_tail + window_sink) / 2, process, temp, vds=0.3)
+    window_out = high.vgs - low.vgs
+
+    # arming delay: D2 leaves the clamp's level as the outputs slew past W
+    mirror, _ = diode_point(library, arm["M3"], window_sink + (arm_tail - window_sink) / 2, process, temp)
+    clamp, _ = diode_point(library, arm["MC"], arm_tail - window_sink, process, temp)
+    swing = max(clamp.vgs - mirror.vgs, 0.02)
+    node = arm_pair.cgd * arm_width + mirror.cgd * arm["M4"]["w"] + clamp.cgg * arm["MC"]["w"] * arm["MC"]["l"] \
+        + point(library, arm["M5"], 1e-9, process, temp, vds=0.9)[0].cgg * arm["M5"]["w"]
+    gm_arm = arm_pair.gm * arm_width
+    delay = math.sqrt(2 * node * swing / (gm_arm * gain * slope))
+    return Stage(tail, gain, tau, slope, lag, window_out, window_out / gain, slope * delay)
+
+
+def offsets(library, parts, stage, models):
+    """Offset sigma of the arming stage and the StrongARM at their own
+    inputs, the preamplifier's outputs."""
     arm, strongarm = parts["arm"], parts["strongarm"]
-    pair = gm_id_at(library, arm["M1"], branch)
-    load = gm_id_at(library, arm["M3"], branch)
+    pair = gm_id_at(library, arm["M1"], stage.tail / 2)
+    mirror = gm_id_at(library, arm["M3"], stage.tail / 2)
     try:
         arm_sigma = offset_sigma([(arm["M1"]["kind"], arm["M1"]["w"], arm["M1"]["l"], 1.0),
-                                  (arm["M3"]["kind"], arm["M3"]["w"], arm["M3"]["l"], load / pair)], models)
+                                  (arm["M3"]["kind"], arm["M3"]["w"], arm["M3"]["l"], mirror / pair)], models)
 
         # The latch pairs are left out: they are referred through the
         # integration gain, and the Monte Carlo of runs/offset.toml holds the
@@ -279,13 +400,26 @@ def offsets(library, parts, branch, models):
     return arm_sigma, strongarm_sigma
 
 
-def window(core, process, temp):
-    """VREF - VARM, the tap's segments of RR at the branch current; each
-    segment is one of RP's, so the window follows V(S)."""
-    summary, tap = core["core"], core["device"]["RR"]["tap"]
-    law = Law(summary["rp_tc1"], summary["rp_tc2"], summary["rp_tnom"])
-    ohms = summary["rp_ohm"] * law.ratio(temp, 27)
-    return tap * summary[f"current_{process}_{temp}c_na"] * 1e-9 * ohms / RP_SEGMENTS
+def gm_id_at(library, size, current):
+    """gm/ID of one instance at its current, from the 1 um finger's table at
+    the same current density, since the fixed devices' fingers have no table."""
+    return point(library, size, current, "tt", 27, vds=0.4)[0].gm_id
+
+
+def ring_period(library, parts, gate):
+    """Strobe period of the starved ring: each stage moves its next gate by
+    half the supply on its header's current and again on its footer's."""
+    strobe = parts["strobe"]
+    load = sum(operate(library, strobe[name]["kind"], strobe[name]["l"], 1.0, 1, "tt", 27, vds=0.05,
+                       vgs=SUPPLY).cgg * strobe[name]["w"] for name in ("P1", "N1"))
+    bias = operate(library, TAIL[0], TAIL[2], TAIL[1], 1, "tt", 27, vds=0.4, vgs=gate).id
+    nb = diode(library, "nfet", BIAS_DIODE, 1.0, 1, "tt", 27, bias)
+    pb = diode(library, "pfet", BIAS_DIODE, 1.0, 1, "tt", 27, bias)
+    footer = operate(library, STARVE_N[0], STARVE_N[2], STARVE_N[1], strobe["F1"]["units"], "tt", 27,
+                     vds=0.3, vgs=nb.vgs).id
+    header = operate(library, STARVE_P[0], STARVE_P[2], STARVE_P[1], strobe["H1"]["units"], "tt", 27,
+                     vds=0.3, vgs=pb.vgs).id
+    return RING_STAGES * load * SUPPLY / 2 * (1 / footer + 1 / header)
 
 
 # ---------------------------------------------------------------------------
@@ -294,7 +428,8 @@ def window(core, process, temp):
 
 SECTIONS = {
     "ramp":      "Ramp",
-    "arm":       "Arming comparator",
+    "preamp":    "Preamplifier",
+    "arm":       "Arming stage",
     "strobe":    "Strobe",
     "strongarm": "StrongARM comparator",
     "logic":     "Logic",
@@ -343,14 +478,11 @@ def load_core(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: unreadable core sizing ({error})") from None
     summary, points = core.get("core"), core.get("predicted")
-    needed = (["current_na", "rp_ohm", "rp_tc1", "rp_tc2", "rp_tnom"]
+    needed = (["current_na"]
               + [f"current_{process}_{temp}c_na" for process, temp in WINDOW_CORNERS]
               + [f"vref_tt_{temp}c_v" for temp in TEMPS])
     if not isinstance(summary, dict) or any(not isinstance(summary.get(key), (int, float)) for key in needed):
-        raise SizingError(f"{path}: [core] lacks the branch currents, RP's law or VREF at tt")
-    tap = core.get("device", {}).get("RR", {}).get("tap")
-    if isinstance(tap, bool) or not isinstance(tap, int) or tap < 1:
-        raise SizingError(f"{path}: RR has no tap of whole segments")
+        raise SizingError(f"{path}: [core] lacks the branch currents or VREF at tt")
     if not isinstance(points, dict) or not isinstance(points.get("MP1", {}).get("vgs"), (int, float)):
         raise SizingError(f"{path}: no predicted gate voltage of MP1")
     return core

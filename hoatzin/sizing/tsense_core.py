@@ -26,7 +26,6 @@ PAIR_UNIT    = (14.0, 5.0)  # finger, length: 70 um2 of gate for the pair's mism
 PAIR_IC_MAX  = 0.1          # at ff, 50 C
 RP_SEGMENTS  = 6
 SLOPE_MAX    = 0.1e-3       # V/K of VREF at tt, ss and ff
-ARM_SHARE    = 0.015        # VARM below VREF
 PROCESSES    = ("tt", "ss", "ff")
 TEMPS        = (0, 27, 50)
 
@@ -69,7 +68,6 @@ FIXED = {
     "MK":   {"kind": "nfet", "w": 1.0, "l": 8.0, "units": 1, "series": 16},
     "MKA":  {"kind": "nfet", "w": 1.0, "l": 8.0, "units": 1},
     "CREF": {"kind": "mim", "w": 22.0, "l": 22.0},
-    "CARM": {"kind": "mim", "w": 16.0, "l": 16.0},
 }
 
 NOTES = {
@@ -87,7 +85,7 @@ SECTIONS = {
     "PTAT core": ("MN1", "MN2", "MP1", "MP2", "MPC1", "MPC2", "MPB", "MPX", "MNX", "MNB", "CCP", "RP", "CB"),
     "OTA":       ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M3B", "M4B", "MD", "RF", "CF"),
     "Start-up":  ("MSU", "MSN", "MK", "MKA"),
-    "Reference": ("MPR", "MPCR", "RR", "MNR", "CREF", "CARM"),
+    "Reference": ("MPR", "MPCR", "RR", "MNR", "CREF"),
 }
 
 # ---------------------------------------------------------------------------
@@ -228,8 +226,7 @@ def solve(tables, tail_current=TAILS[0]):
     count, slopes, currents, levels = reference(library, resistors, rp_length, SLOPE_MAX)
     drop = segment_ohms(resistors[("tt", 27)], rp_length) * current
     vref = one.vgs + count * drop
-    tap = max(1, round(ARM_SHARE * vref / drop))
-    devices["RR"] = {"kind": "xhigh_po", "length": rp_length, "segments": count, "tap": tap}
+    devices["RR"] = {"kind": "xhigh_po", "length": rp_length, "segments": count}
 
     devices.update({name: dict(value) for name, value in FIXED.items()})
     summary.update({
@@ -241,7 +238,6 @@ def solve(tables, tail_current=TAILS[0]):
         "rp_tc2":         law.tc2,
         "rp_tnom":        law.tnom,
         "vref_v":         vref,
-        "varm_v":         vref - tap * drop,
         "tail_na":        tail_current * 1e9,
         "predicted_tail_na": bottom.id * 1e9,
     })

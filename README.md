@@ -4,7 +4,7 @@ hoatzin-sizer is a Python gm/ID sizing tool for SKY130 1.8 V analog blocks. Its 
 
 ## 1 Design
 
-The central cell `tsense_core` holds the PTAT core, its OTA, the start-up branch and the reference. A beta multiplier with an 8:1 nfet pair in one p-well sets about 100 nA across RP. Cascoded pfet mirrors copy it, and the OTA drives their common gate G through a diode-connected pfet, with CB from B to VSS as the dominant pole. The OTA tail is mirrored from G through RF and CF, a low-pass filter that keeps the tail from cancelling the diode at G. The input pair's well sits on T. A chain of long pfets raises R, which turns on the kick until the bias copy MSN shows that the core runs. The kick is weak, sixteen 1/8 um nfets in series from G to VSS, and MKA, a 1/8 um nfet from VDD to A, lifts A with it, so that B does not run away from A and the core does not fall into a relaxation cycle (doc/design_review.rst, Section 12). The reference copy drives RR and the diode MNR, with VARM tapped from RR. RR is 3.5 times RP, so VREF sits near 0.69 V and stays flat with the resistor's temperature coefficient (sizing file of commit e562a82). Every size in sizing/tsense_core.toml comes from the sizing tool of Section 3.
+The central cell `tsense_core` holds the PTAT core, its OTA, the start-up branch and the reference. A beta multiplier with an 8:1 nfet pair in one p-well sets about 100 nA across RP. Cascoded pfet mirrors copy it, and the OTA drives their common gate G through a diode-connected pfet, with CB from B to VSS as the dominant pole. The OTA tail is mirrored from G through RF and CF, a low-pass filter that keeps the tail from cancelling the diode at G. The input pair's well sits on T. A chain of long pfets raises R, which turns on the kick until the bias copy MSN shows that the core runs. The kick is weak, sixteen 1/8 um nfets in series from G to VSS, and MKA, a 1/8 um nfet from VDD to A, lifts A with it, so that B does not run away from A and the core does not fall into a relaxation cycle (doc/design_review.rst, Section 12). The reference copy drives RR and the diode MNR. RR is 3.5 times RP, so VREF sits near 0.69 V and stays flat with the resistor's temperature coefficient (sizing file of commit e562a82). Every size in sizing/tsense_core.toml comes from the sizing tool of Section 3.
 
 The ports of `tsense_core` are listed in the table below.
 
@@ -13,11 +13,10 @@ The ports of `tsense_core` are listed in the table below.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground and p-substrate |
 | VREF | output | temperature-flat reference, decoupled to VSS |
-| VARM | output | tap on RR below VREF, for the arming comparator |
 | G | output | gate of the PTAT mirrors |
 | VCP | output | gate of the mirror cascodes |
 
-The block `tsense` joins `tsense_core` to the ramp, the arming comparator, the strobe, the StrongARM comparator and the logic, all drawn at transistor level. A 2/16 pfet copy of the branch current, cascoded, charges CR, four MIM units of 20.7 by 20.7 um, through the steering switch MSA. During a reset MSB takes the charging current to ground and the 0.84/0.42 nfet MSW empties CR, with a half-size dummy on the inverted pulse. The continuous-time arming comparator compares the ramp with VARM, one RR segment below VREF, and starts a current-starved ring of five stages. Each strobe lets the PMOS-input StrongARM compare the ramp with VREF. Its first "above" sets an SR latch, whose output stops the ring, starts the reset and clocks the toggle flip-flop that drives OUT. The ring stops with its clock low, which holds the StrongARM in reset. A PTAT copy charges the small capacitor CD from the latch's own output, and an nfet detector clears the latch once CD passes its threshold, so a set latch clears itself whatever set it. CD empties only once QB is high, so the clearing pulse outlasts the latch's own settling. The sizes are in sizing/tsense.toml, which the tool writes from the tables and from sizing/tsense_core.toml.
+The block `tsense` joins `tsense_core` to the ramp, the preamplifier, the arming stage, the strobe, the StrongARM comparator and the logic, all drawn at transistor level. A 2/16 pfet copy of the branch current, cascoded, charges CR, four MIM units of 20.7 by 20.7 um, through the steering switch MSA. During a reset MSB takes the charging current to ground and the 0.84/0.42 nfet MSW empties CR, with a half-size dummy on the inverted pulse. A continuous-time preamplifier compares the ramp with VREF. Its nfet pair runs on a sink of four copies of a cascoded PTAT copy, about 200 nA, so its tail follows the ramp and not VDD. Its loads are 8/1 pfet diodes with cross-coupled 7/1 pfets, which set a gain near 19 by their width ratio, and its outputs OP and ON sit one pfet VSG below VDD. Both decisions read OP and ON, so the preamplifier's own offset and lag move them together and the trim removes both. The arming stage is an nfet pair on a 200 nA sink with a pfet mirror load, and three sink copies into the mirror's diode side make it trip while OP - ON is still about 80 mV below balance, about 4 mV of ramp. It starts a current-starved ring of five stages. Each strobe lets the PMOS-input StrongARM compare OP with ON. Its first "above" sets an SR latch, whose output stops the ring, starts the reset and clocks the toggle flip-flop that drives OUT. The ring stops with its clock low, which holds the StrongARM in reset. A PTAT copy charges the small capacitor CD from the latch's own output, and an nfet detector clears the latch once CD passes its threshold, so a set latch clears itself whatever set it. CD empties only once QB is high, so the clearing pulse outlasts the latch's own settling. The sizes are in sizing/tsense.toml, which the tool writes from the tables and from sizing/tsense_core.toml.
 
 The period follows RP(T)/T. With P27 the period read at 27 °C on the same die, the readout of Section 3.4 turns a period into a temperature.
 
@@ -116,7 +115,9 @@ With the resistor's law the branch current at ff and 50 °C rises to 113.8 nA, a
 
 `make check-slope` holds that prediction against the trim bench of the last sign-off run at tt_0c and tt_50c, which read the period at 0, 27 and 50 °C. The slope must agree within 25 %, with the same sign, and the period at 27 °C within 5 %.
 
-The file also predicts the trip-point sigma of both comparators. hoatzin/sizing/mismatch.py reads each device's threshold sigma from the kit's own model files, the matching constant of models_global.spice and the delvto expression of the device's subcircuit, whose size factors the nfet's mismatch term carries and the pfet's does not. The kit draws one value for each subcircuit instance, so an instance written with m fingers gets one draw for all of them. The arming comparator's sigma adds its mirror's term, weighted by the ratio of the mirror's gm/ID to the pair's from the tables. The StrongARM's is its input pair alone, which the Monte Carlo matched within 1 %. The file gives the window VREF - VARM at each corner too, as the tap's segments of RR at the branch current and RP's law.
+The file also predicts the trip-point sigma of both comparators. hoatzin/sizing/mismatch.py reads each device's threshold sigma from the kit's own model files, the matching constant of models_global.spice and the delvto expression of the device's subcircuit, whose size factors the nfet's mismatch term carries and the pfet's does not. The kit draws one value for each subcircuit instance, so an instance written with m fingers gets one draw for all of them. The arming stage's sigma adds its mirror's term, weighted by the ratio of the mirror's gm/ID to the pair's from the tables. The StrongARM's is its input pair alone. Both are sigmas at the stages' own inputs, the preamplifier's outputs, and the file refers them to the ramp through the gain it predicts at each of nine corners.
+
+The preamplifier's gain is its pair's gm over the loads' net conductance, the diode's gm less the cross-coupled device's at the same VSG, plus the output conductances, all from the tables at the corner's branch current. Its output time constant takes the loads' gate capacitance and the gates of the two stages behind it, and its lag is that time constant times the ramp's slope. The arming window W is the difference of the arming pair's gate voltages at the two currents that the sink sets, and the travel during the arming delay comes from the time that the stage's output node needs to leave the clamp's level while the preamplifier's output slews past W. The file gives the gain, the window at the ramp and the margin in sigmas at nine corners, the strobe period of the ring from its stages' gate capacitance and starving currents, and the strobes and quantisation of a reading at tt and 27 °C. The period that it predicts includes the lag.
 
 `make offset` runs that Monte Carlo. benches/offset.py finds each tt_mm sample's trip point at 27 °C by sixteen halvings, the arming comparator's from operating points and the StrongARM's from single strobes with CR on its ramp input and the real core on VREF, for seeds 1 to 20, and writes runs/offset.toml with the sizing files' hash. It also records the nominal StrongARM's trip and the time it takes to decide 0.1 mV either side of it. tests/test_offset.py holds each prediction within a factor of 2 of the recorded sigma and fails once the sizing files no longer match the hash. With `--change PART.DEVICE=W/L` and `--vref-mim SIDE` it runs a copy of the netlist with other sizes, for the attempts of doc/design_review.rst, Section 11.
 
@@ -140,9 +141,9 @@ hoatzin/readout.py turns a period P and the period P27 read at 27 °C on the sam
 | connectivity.py | net extraction of the drawn metal |
 | rulecheck.py | count of the deep n-well islands and of the closed p-tap rings around them |
 
-The ratio pair is a 5 by 5 common-centroid array, one band a row, with MN1 in the centre, eight MN2 units round it and sixteen dummies. RP, MSN and MKA share the band above it inside the island, and the sixteen links of MK follow in four bands of four. The column beside the island holds the other groups, packed first fit in the floorplan's order into bands 3 um apart, at the column width of least area. The mirrors, the cascodes and the OTA's pairs are interdigitated rows with end dummies. CB and CARM lie over the island and CREF over the column. A met4 tab and a via stack bring each top plate down to a met2 pad, and a via2 does the same for each bottom plate.
+The ratio pair is a 5 by 5 common-centroid array, one band a row, with MN1 in the centre, eight MN2 units round it and sixteen dummies. RP, MSN and MKA share the band above it inside the island, and the sixteen links of MK follow in four bands of four. The column beside the island holds the other groups, packed first fit in the floorplan's order into bands 3 um apart, at the column width of least area. The mirrors, the cascodes and the OTA's pairs are interdigitated rows with end dummies. CB lies over the island and CREF over the column. A met4 tab and a via stack bring each top plate down to a met2 pad, and a via2 does the same for each bottom plate.
 
-The router lays a grid of 0.5 um pitch over the cell and draws 0.2 um wires with 0.33 um pads at vias and ends, so that routes of two nets on distinct nodes keep li1's spacing. A node near a pin reaches it by a bridge as wide as a pad, or by a via1 set into the pin and a met2 bridge, and a wire may leave that node only where it makes no notch with the pin or the bridge. The search is A* with a cost for each step, twice that against a layer's direction (met1 runs in x, met2 in y), four times on li1, and four for a via. A step near a net of a class kept apart from the route's own costs more. The floorplan keeps the quiet nets A, B, S, VREF and VARM apart from the supply side and off the pfets' wells, and the mirror's nets G, PA, PB and PR apart from the quiet nets and the ground side. A net that cannot be joined moves to the front of the order. After four tries the router stops with an error naming the net, and nothing is drawn until every net is routed. VDD and VSS are routed like the other nets, so met3 and met4 carry only the MIM plates, their tabs and their landings.
+The router lays a grid of 0.5 um pitch over the cell and draws 0.2 um wires with 0.33 um pads at vias and ends, so that routes of two nets on distinct nodes keep li1's spacing. A node near a pin reaches it by a bridge as wide as a pad, or by a via1 set into the pin and a met2 bridge, and a wire may leave that node only where it makes no notch with the pin or the bridge. The search is A* with a cost for each step, twice that against a layer's direction (met1 runs in x, met2 in y), four times on li1, and four for a via. A step near a net of a class kept apart from the route's own costs more. The floorplan keeps the quiet nets A, B, S and VREF apart from the supply side and off the pfets' wells, and the mirror's nets G, PA, PB and PR apart from the quiet nets and the ground side. A net that cannot be joined moves to the front of the order. After four tries the router stops with an error naming the net, and nothing is drawn until every net is routed. VDD and VSS are routed like the other nets, so met3 and met4 carry only the MIM plates, their tabs and their landings.
 
 After routing, the floorplan draws a VDD well under the supply side's wiring, clear of the island, the nfets, the resistors and the quiet nets, which takes that wiring's capacitance off the substrate. Where that well meets a pfet's well on a short span or at a corner, it would leave a neck under the well's minimum width or a gap under its spacing, so the floorplan cuts the shield back there and checks again, and stops with an error if cutting cannot clear it. A bridge into a pin is refused when it would leave a notch against the pin's own metal, such as a pad past a rail's end beside the stripe that drops onto that rail. It then extracts the drawn metal and stops with an error when two nets touch or a net is open.
 
@@ -161,7 +162,7 @@ The benches of `tsense` run on its schematic until the block is laid out. They a
 | supply | mean VDD current from EN release to the third opening of the switch, two whole periods, at 27 °C | idd_ua |
 | residue | the same start at 1.62 and 1.98 V, the ramp's voltage as the first reset ends | residue_low_mv, residue_high_mv |
 | powerup | every bistable forced until 12 us, VDD ramped from 0 V in 10 us with EN on VDD, or EN raised with VDD up; the second and third periods against a steady one | period_error_pct, forced_sr, forced_sa, forced_tff |
-| comparator | the arming comparator against VARM, by a DC sweep and by a ramp at the sensor's slope, the ring run alone, and a copy of the ramp charging CR | arm_delay_us, arm_offset_mv, strobe_mhz, window_mv, slope_mv_per_us, travel_mv, window_left_mv, window_margin_sigma |
+| comparator | the preamplifier and arming stage by a DC sweep and an AC run at VREF, the same on a copy of the ramp charging CR at the corner's slope, once with the StrongARM held in reset and once strobed by its own ring to its first decision, and the ring run alone | slope_mv_per_us, preamp_gain, preamp_tau_us, lag_mv, arm_offset_mv, arm_delay_us, travel_mv, lead_mv, window_left_mv, strongarm_trip_mv, sigma_ramp_mv, window_margin_sigma, arm_decided, strobe_mhz |
 
 The trim, line and supply benches are scripts that write their own deck. ngspice drops the tc1 and tc2 that the kit's xhigh_po body carries on its card, so each deck includes, ahead of the kit, a copy of the kit's body subcircuit that `python -m hoatzin.models.xhigh_po` writes from the kit's own file at run time. The copy carries the card's law about 25 °C as a factor on r and as coefficients about 27 °C on the body's instance line, since ngspice refers an instance's coefficients to the circuit's tnom. The heads keep their own card, whose law ngspice does apply. ngspice keeps the first of two subcircuits of one name, but its parameter table keeps the last, so a second body with local parameters breaks every instance. The copy's body therefore has its own name, and only the 0p35 wrapper, whose parameters equal the kit's, is defined twice. Each run also reads a 50 um test resistor at 27 °C and at the run's temperature, or at 50 °C when that is within 10 K of 27 °C, and gives no figure unless the ratio follows the card within 0.5 %. `make models` writes the same copy to build/models/xhigh_po_tc.spice.
 

@@ -17,7 +17,9 @@ ROOT    = Path(__file__).resolve().parents[1]
 DECK    = Path(__file__).with_name("comparator.sp")
 SIZING  = ROOT / "sizing" / "tsense.toml"
 FIGURES = ("slope_mv_per_us", "preamp_gain", "preamp_tau_us", "lag_mv", "arm_offset_mv", "arm_delay_us",
-           "travel_mv", "strongarm_trip_mv", "lead_mv", "strobe_mhz")
+           "travel_mv", "strongarm_trip_mv", "lead_mv", "window_left_mv", "strobe_mhz", "trip_slew_mv_per_us",
+           "balance_slew_mv_per_us")
+SIGMAS  = ("arm_offset_sigma_mv", "strongarm_offset_sigma_mv")
 
 
 def deck(header, netlist):
@@ -29,29 +31,40 @@ def deck(header, netlist):
 
 def figures(log):
     found = {name: printed(log, name) for name in FIGURES}
-    for name in ("slope_mv_per_us", "preamp_gain", "preamp_tau_us", "strobe_mhz"):
+    for name in ("slope_mv_per_us", "preamp_gain", "preamp_tau_us", "strobe_mhz", "trip_slew_mv_per_us",
+                 "balance_slew_mv_per_us"):
         if found[name] <= 0:
             raise ValueError(f"{name} = {found[name]:.6g} is not positive")
     return found
 
 
-def offset_sigma(path=SIZING):
-    """Predicted sigma of the two stages' offset difference at their own
-    inputs, the preamplifier's outputs, in mV."""
-    value = read_toml(path, "sizing").get("predicted", {}).get("offset_difference_sigma_mv")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{path}: no positive offset_difference_sigma_mv under [predicted]")
-    return value
+def offset_sigmas(path=SIZING):
+    """Predicted offset sigmas of the arming stage and the StrongARM at
+    their own inputs, the preamplifier's outputs, in mV."""
+    predicted = read_toml(path, "sizing").get("predicted", {})
+    found = []
+    for name in SIGMAS:
+        value = predicted.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{path}: no positive {name} under [predicted]")
+        found.append(value)
+    return tuple(found)
 
 
-def margin(found, sigma_mv):
+def margin(found, arm_sigma_mv, strongarm_sigma_mv):
     """The window between the arming stage's firing and the StrongARM's
-    trip, at the ramp, and the same in sigmas of the offset difference
-    referred through the corner's own gain."""
-    if sigma_mv <= 0 or found["preamp_gain"] <= 0:
-        raise ValueError("the sigma and the preamplifier's gain must be positive")
-    left = found["lead_mv"] + found["strongarm_trip_mv"]
-    sigma_ramp = sigma_mv / found["preamp_gain"]
+    deciding strobe, at the ramp, in sigmas of the two stages' offsets.
+
+    Each offset moves its stage's decision in time by the offset over the
+    outputs' slew where that stage decides, and the slope turns the time
+    into ramp voltage; near balance the outputs slew faster than the DC gain
+    times the slope, since they are still catching up their lag."""
+    if arm_sigma_mv <= 0 or strongarm_sigma_mv <= 0:
+        raise ValueError("the sigmas must be positive")
+    slope = found["slope_mv_per_us"]
+    left = found["window_left_mv"]
+    sigma_ramp = slope * math.hypot(arm_sigma_mv / found["trip_slew_mv_per_us"],
+                                    strongarm_sigma_mv / found["balance_slew_mv_per_us"])
     return left, sigma_ramp, left / sigma_ramp
 
 
@@ -70,17 +83,16 @@ def main():
         if done.returncode != 0:
             raise ValueError(f"ngspice exited with {done.returncode}, see {folder / 'comparator_ngspice.txt'}")
         found = figures(log)
-        sigma = offset_sigma()
-        left, sigma_ramp, sigmas = margin(found, sigma)
+        arm_sigma, strongarm_sigma = offset_sigmas()
+        left, sigma_ramp, sigmas = margin(found, arm_sigma, strongarm_sigma)
     except (OSError, ValueError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    print(f"window_left_mv = {left:.4g}")
-    print(f"offset_difference_sigma_mv = {sigma:.4g}")
-    print(f"sigma_ramp_mv = {sigma_ramp:.4g}")
-    print(f"window_margin_sigma = {sigmas:.4g}")
+    print(f"dynamic_gain = {found['balance_slew_mv_per_us'] / found['slope_mv_per_us']:.4g}")
+    print(f"sigma_ramp_mv = {sigma_ramp:.6g}")
+    print(f"window_margin_sigma = {sigmas:.6g}")
     print(f"arm_decided = {int(left <= 0)}")
     return 0
 

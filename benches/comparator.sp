@@ -74,6 +74,16 @@ let before = crossed - 1u
 let after  = crossed + 1u
 meas tran early find v(ramp) at=$&before
 meas tran late find v(ramp) at=$&after
+
+* the outputs' slew where each stage decides, 10 ns either side
+let t1 = reached - 10n
+let t2 = reached + 10n
+let t3 = balanced - 10n
+let t4 = balanced + 10n
+meas tran trip_low find gap at=$&t1
+meas tran trip_high find gap at=$&t2
+meas tran balance_low find gap at=$&t3
+meas tran balance_high find gap at=$&t4
 meas tran first when v(clkb)=op1.half fall=3
 meas tran last when v(clkb)=op1.half fall=13
 
@@ -95,7 +105,9 @@ let lead_mv           = (tran1.balanced - tran1.fired)*slope_mv_per_us*1e6
 let window_left_mv    = (decided - armed)*slope_mv_per_us*1e6
 let strongarm_trip_mv = window_left_mv - lead_mv
 let strobe_mhz        = 10/(tran1.last - tran1.first)*1e-6
-print slope_mv_per_us preamp_gain preamp_tau_us lag_mv arm_offset_mv arm_delay_us travel_mv lead_mv window_left_mv strongarm_trip_mv strobe_mhz
+let trip_slew_mv_per_us    = (tran1.trip_high - tran1.trip_low)/20e-9*1e-3
+let balance_slew_mv_per_us = (tran1.balance_high - tran1.balance_low)/20e-9*1e-3
+print trip_slew_mv_per_us balance_slew_mv_per_us slope_mv_per_us preamp_gain preamp_tau_us lag_mv arm_offset_mv arm_delay_us travel_mv lead_mv window_left_mv strongarm_trip_mv strobe_mhz
 .endc
 
 .end

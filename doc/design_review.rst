@@ -732,8 +732,10 @@ the issue still to cover it.
      - The window is sized at 0 °C on the slowest corner, as Section 5.2 of
        the architecture gives.
      - The arm_window row on the comparator bench's window margin in sigma
-       at six corners, which the window of one segment misses by far
-       (Section 11). The trim_error_mc row is not built yet.
+       at six corners. The window of one segment missed it by far
+       (Section 11); the arming stage of Section 14 trips on a window that
+       follows absolute temperature, so its margin is least at 0 °C, and
+       the row is met there. The trim_error_mc row is not built yet.
 
 11 Arming window against mismatch
 =================================
@@ -1031,3 +1033,156 @@ overshot. Meeting the row needs the block to wait until the core and VREF
 have settled, about 30 to 45 us after VDD rises, before its first period
 counts.
 
+
+13 Review after the start-up kick
+=================================
+
+After the arming window of Section 11 failed under mismatch and the
+power-up row of Section 12 stayed open, Sections 4, 5.2, 5.3, 5.4, 8.1, 8.2,
+10.4 and 13 of the architecture were rewritten: a preamplifier feeds both
+decisions, and a ready signal holds the block after power-up. A fourth
+review read them by reading and arithmetic, and its five findings were
+taken into the architecture. Each finding below names its failing case,
+its severity, the fix and the test or run that covers it, or the issue
+still to cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The plan's example used a 17 ns strobe while the ring strobes every
+       11.7 ns, so with a gain of 25 and 4 mV left after the arming delay a
+       reading at tt, 27 °C keeps 24 to 27 strobes, 87 to 95 s against
+       59 s.
+     - high
+     - The gain, the window and the strobe period are sized together, for
+       at most 15 strobes at tt, 27 °C with four sigmas at 0 °C.
+     - The sizing file's strobes_tt_27c and quantisation_pct_tt_27c, `make
+       window` on every sign-off run, and the trim bench's seconds per
+       reading in runs/budget.toml (Section 14).
+   * - 20
+     - A deck of one comparator draws its mismatch on another die than the
+       block, since the kit draws once per instance in the deck's order, so
+       short and full readings of one seed would agree in strobe index for
+       about one sample in nine.
+     - high
+     - Every piece runs in the same ngspice run as the whole block, on its
+       instances.
+     - benches/offset.py now finds each sample's preamplifier balance,
+       arming trip and StrongARM trip in one run of the whole block
+       (Section 14). The threshold test and the short forms' agreement
+       tests come with the issue "Short forms of the period readings on
+       the block's own instances".
+   * - 21
+     - A preamplifier lag of 4 to 8 mV on a tail that moves 1.5 to 3 %/V
+       moves the reading by 0.2 to 0.9 °C/V.
+     - high
+     - The pair is nfet, on a sink of a cascoded PTAT copy, so the tail's
+       drain follows the ramp and its current does not follow VDD.
+     - The line_sensitivity row at six corners and the line bench's
+       lag_1p62_mv and lag_1p98_mv (Section 14).
+   * - 22
+     - An offset current in the preamplifier's loads moves both decisions
+       together and leaves no window.
+     - high
+     - W is a sink into the arming stage's own mirror; the preamplifier's
+       loads stay symmetric.
+     - test_window_lies_in_the_arming_stage in tests/test_sizing_tsense.py,
+       test_window_sink_sits_in_the_arming_stage in
+       tests/test_netlist_tsense.py, and the arm_window row at six corners
+       with each corner's own gain.
+   * - 23
+     - Ready from the kick's sense rises 30 us or more before the core
+       settles, and the bench checked only the second and third periods.
+     - high
+     - Ready through a PTAT-timed delay, then one ramp without toggling
+       OUT; the first two periods on OUT each within 1 %.
+     - Not built; the issue "Ready after power-up" covers it, and
+       powerup_periods stands in signoff/pending.
+
+14 Preamplifier ahead of both decisions
+=======================================
+
+A continuous-time preamplifier compares the ramp with VREF, and the arming
+stage and the StrongARM both read its outputs OP and ON. Its nfet pair, two
+2/1 fingers a side, runs on a sink of four copies of a 1/4 nfet diode that
+a cascoded 2/16 pfet copy of the branch current feeds, about 200 nA at tt
+and 27 °C. The tail's drain sits one gate voltage below the ramp, so its
+current does not follow VDD. Each output carries a 10/2 pfet diode and an
+8/2 pfet whose gate is the other output, so the gain is set by the width
+ratio 0.8 and the pair's gm/ID against the loads'. The outputs sit one pfet
+VSG below VDD, which gives the PMOS StrongARM the same overdrive at 1.62
+and 1.98 V.
+
+The arming stage is an nfet pair on a sink of four copies, with a 4/1 pfet
+mirror. Its device on OP is one 13/1 finger and the one on ON one 2/1
+finger, so at equal currents the stage trips while OP - ON is still W
+below balance, a difference of two gate voltages in weak inversion that
+follows absolute temperature. MC, a 1/4 pfet diode on the mirror's output,
+holds that node a little below the diode's level until the stage trips,
+and M5 and M6 make a second stage into one inverter. The StrongARM's pair
+grew from 4/0.15 to 14/0.3, since its kickback now lands on the
+preamplifier's outputs and not on VREF and CR.
+
+Several forms were simulated on copies of the netlist at tt, ss and ff
+before this one, with decks outside the repository, and were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 50
+
+   * - Form
+     - Outcome
+   * - pfet pair at the ramp
+     - A pfet of L 0.5 to 2 um at 12 nA/um needs 0.82 to 0.94 V of VSG
+       at ss and 0 °C by the tables, which leaves no room for a tail at
+       1.62 V with the gates at 0.69 V.
+   * - 1/0.5 load fingers, ten diodes and nine cross-coupled a side
+     - A gain of 21, but the kit draws one threshold for all the fingers
+       of an instance, so the cross pair's loop gain would come within a
+       sigma of one under mismatch. Each load is now one wide finger.
+   * - 14/0.5 loads with the cross pair at 12/14
+     - The outputs sat about 0.75 V below VDD, and the StrongARM's 14/0.3
+       pair did not decide within a strobe, so a reading at tt, 27 °C ran
+       to its 100 us bound. Longer loads lower the outputs.
+   * - 8/1 loads with the cross pair at 7/8
+     - A gain of 19 at tt, 27 °C, but over 16 tt_mm seeds of the whole
+       block the gain at balance spread from 15.6 to 43.1, since the cross
+       pair's loop gain came near one. With 10/2 loads at 0.8 it spread
+       from 11.5 to 16.5.
+   * - pfet arming pair
+     - With the outputs one pfet VSG below VDD, a pfet pair's source would
+       need more than 1.62 V at ss, 0 °C.
+   * - equal 4/1 arming pair, with three sink copies into the mirror's
+       diode for W
+     - The pair tripped with 25 and 175 nA in its two sides, where its
+       differential transconductance is small, so a nA of mismatch in the
+       mirror or the sinks moved the trip by several mV. Over the 20 seeds
+       of `make offset` the trip at the stage's input had a sigma of 19 mV
+       against 3.9 mV predicted, and one seed's window came to 1.86 mV. The
+       ratioed pair trips at equal currents; over 16 seeds its trip had a
+       sigma of 5.5 mV.
+   * - ratioed pair of 4/1 against 11/1 with an 8/2 mirror and a 2/1 M5,
+       for better matching
+     - The arming delay rose to 0.24 us and took 3.2 to 3.4 mV of the
+       ramp's travel, which left no window.
+   * - no clamp on the mirror's output
+     - The output node swung about 0.5 V before M5 switched, and the
+       travel came to about 2 mV. The clamp shortens it to about 1.4 mV.
+
+The tool predicts the gain from the tables as the pair's gm over the loads'
+net conductance, and the output time constant from the loads' and the two
+stages' gate capacitance. tests/test_sizing_tsense.py holds the gain within
+20 % and the time constant and the small-signal lag, the slope times the
+time constant, within 30 % of an ngspice run of the preamplifier at tt,
+27 °C and 1.8 V. The ramp's own lag, from VREF to the outputs' balance in a
+ramp transient, is about 2.4 times the small-signal lag, since the side
+that carries no current must first leave the rail. It is about 18.5 mV at
+every corner and trims out with the offset, and the tool's period
+prediction carries only the small-signal part.

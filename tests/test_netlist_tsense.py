@@ -74,14 +74,20 @@ def test_both_decisions_read_the_preamplifier(tmp_path):
     assert sorted(users) == ["xcore", "xpre", "xramp"]
 
 
-def test_window_sink_sits_in_the_arming_stage(tmp_path):
+def test_window_lies_in_the_arming_pair(tmp_path):
+    """The wide device sits on OP, the mirror's diode on its drain, and the
+    preamplifier's loads are the sizing file's on both sides."""
     text = written(tmp_path)
+    sizing = tomllib.loads(TOP.read_text())["part"]
     arm = subcircuit(text, "tsense_arm")
-    assert re.search(r"(?m)^XMW D1 NB VSS VSS ", arm)
+    wide, narrow = sizing["arm"]["M1"], sizing["arm"]["M2"]
+    assert re.search(rf"(?m)^XM1 D1 INP TA VSS \S+ w={wide['w']:g} ", arm)
+    assert re.search(rf"(?m)^XM2 D2 INN TA VSS \S+ w={narrow['w']:g} ", arm)
     assert re.search(r"(?m)^XM3 D1 D1 VDD VDD ", arm)
     preamp = subcircuit(text, "tsense_preamp")
+    load, cross = f"{sizing['preamp']['M3']['w']:g}", f"{sizing['preamp']['M5']['w']:g}"
     loads = re.findall(r"(?m)^XM[3-6] (O[PN]) (O[PN]) VDD VDD \S+ w=(\S+) ", preamp)
-    assert sorted(loads) == sorted([("ON", "ON", "8"), ("OP", "OP", "8"), ("ON", "OP", "7"), ("OP", "ON", "7")])
+    assert sorted(loads) == sorted([("ON", "ON", load), ("OP", "OP", load), ("ON", "OP", cross), ("OP", "ON", cross)])
 
 
 def test_latch_clears_from_its_own_delay(tmp_path):

@@ -72,11 +72,11 @@ def test_offsets_from_the_kit(fresh):
 
 
 def test_window_lies_in_the_arming_stage(fresh):
-    """The sink pulls the mirror's diode side, so the stage trips below the
-    preamplifier's balance; the preamplifier's loads stay symmetric."""
+    """The wide device on OP makes the stage trip below the preamplifier's
+    balance; the preamplifier's loads stay symmetric."""
     sizing = tomllib.loads(fresh.read_text())
     arm, preamp = sizing["part"]["arm"], sizing["part"]["preamp"]
-    assert arm["MW"]["units"] < arm["MT"]["units"]
+    assert arm["M1"]["w"] > arm["M2"]["w"] and arm["M1"]["l"] == arm["M2"]["l"]
     assert preamp["M3"] == preamp["M4"] and preamp["M5"] == preamp["M6"]
     assert preamp["M5"]["w"] < preamp["M3"]["w"]
 
@@ -91,8 +91,8 @@ def test_window_and_margin_by_hand(fresh):
 
 
 def test_window_grows_with_temperature(fresh):
-    """The sink's W is a difference of two gate voltages in weak inversion,
-    so it follows absolute temperature and is least at 0 C."""
+    """W is a difference of two gate voltages in weak inversion at one
+    current, so it follows absolute temperature and is least at 0 C."""
     predicted = tomllib.loads(fresh.read_text())["predicted"]
     for process in ("tt", "ss", "ff"):
         cold, warm, hot = (predicted[f"window_{process}_{temp}c_mv"] for temp in (0, 27, 50))

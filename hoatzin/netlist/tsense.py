@@ -88,7 +88,6 @@ PARTS = {
             "MT": ("TA", "NB",  "VSS", "VSS"),
             "M1": ("D1", "INP", "TA",  "VSS"),
             "M2": ("D2", "INN", "TA",  "VSS"),
-            "MW": ("D1", "NB",  "VSS", "VSS"),
             "M3": ("D1", "D1",  "VDD", "VDD"),
             "M4": ("D2", "D1",  "VDD", "VDD"),
             "MC": ("D2", "D2",  "VDD", "VDD"),

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from hoatzin.lut.table import Library, TableError, model_library
 from hoatzin.sizing.core import SizingError, operate
-from hoatzin.sizing.mismatch import MismatchError, offset_sigma
+from hoatzin.sizing.mismatch import MismatchError, offset_sigma, threshold_sigma
 from hoatzin.sizing.pair import diode
 from hoatzin.sizing.tsense_core import save, table
 
@@ -42,13 +42,13 @@ WINDOW_SIGMAS = 4.0                   # offset difference the arming window must
 
 SINK          = ("nfet", 1.0, 4.0)    # NB diode, tails and window sink, one copy each
 PREAMP_PAIR   = ("nfet", 2.0, 1.0, 2)
-PREAMP_LOAD   = ("pfet", 8.0, 1.0)    # diode load, one finger
-PREAMP_CROSS  = 7.0                   # cross-coupled load's finger, 7/8 of the diode
+PREAMP_LOAD   = ("pfet", 10.0, 2.0)   # diode load, one finger
+PREAMP_CROSS  = 8.0                   # cross-coupled load's finger, 0.8 of the diode
 PREAMP_TAIL   = 4                     # sink copies
-ARM_PAIR      = ("nfet", 4.0, 1.0)
+ARM_PAIR      = ("nfet", 2.0, 1.0)    # the device on ON
+ARM_WIDE      = 13.0                  # finger of the device on OP, 6.5 times as wide
 ARM_MIRROR    = ("pfet", 4.0, 1.0)
 ARM_TAIL      = 4
-ARM_WINDOW    = 3                     # sink copies into the mirror's diode
 ARM_CLAMP     = ("pfet", 1.0, 4.0)
 ARM_GATE      = ("pfet", 1.0, 0.5)
 STRONGARM     = ("pfet", 14.0, 0.3)
@@ -100,8 +100,8 @@ NOTES = {
     "ramp.MDM": "Half-size dummy on the inverted pulse.",
     "logic.MDS": "MDS empties CD only once QB is high, so the reset outlasts the latch's own clearing.",
     "strongarm.MT": "PMOS input pair, reset low; the ring's stopped phase holds it in reset. Its gates sit one load VSG below VDD, on the preamplifier's outputs, so its overdrive does not follow VDD. Each output drives one inverter, since unequal loads gave an offset of 5.6 mV at 1.8 V and 10.8 mV at 1.98 V.",
-    "preamp.M3": "Diode loads M3 and M4 with the cross-coupled M5 and M6 at 7/8 of their width set the gain by a width ratio. Each is one wide finger, because the kit draws one threshold for all the fingers of an instance and a 1 um finger would put the cross pair's loop gain within a sigma of one.",
-    "arm.MW": "MW sinks three sink copies into the mirror's diode, so the stage trips while the preamplifier's output is still W below balance. W lies in the stage, never in the preamplifier's loads.",
+    "preamp.M3": "Diode loads M3 and M4 with the cross-coupled M5 and M6 at 0.8 of their width set the gain by a width ratio. Each is one wide 2 um finger, because the kit draws one threshold for all the fingers of an instance, and a cross pair nearer a loop gain of one spread the gain from 16 to 43 over 16 seeds.",
+    "arm.M1": "M1 on OP is 6.5 times as wide as M2 on ON, so the stage trips while the preamplifier's output is still W below balance, with equal currents in the pair. W lies in the stage, never in the preamplifier's loads. A sink into the mirror's diode gave the same W, but the pair then tripped far off balance, where a nA of mismatch is several mV.",
     "arm.MC": "MC holds D2 a little below D1 until the stage trips, which shortens the swing to M5's threshold and so the arming delay.",
 }
 
@@ -213,9 +213,8 @@ def solve(core, tables, models):
     parts["preamp"]["M5"] = parts["preamp"]["M6"] = mos(PREAMP_LOAD[0], PREAMP_CROSS, PREAMP_LOAD[2], 1)
     parts["arm"] = {
         "MT": mos(*SINK, ARM_TAIL),
-        "M1": mos(*ARM_PAIR, 1),
+        "M1": mos(ARM_PAIR[0], ARM_WIDE, ARM_PAIR[2], 1),
         "M2": mos(*ARM_PAIR, 1),
-        "MW": mos(*SINK, ARM_WINDOW),
         "M3": mos(*ARM_MIRROR, 1),
         "M4": mos(*ARM_MIRROR, 1),
         "MC": mos(*ARM_CLAMP, 1),
@@ -352,30 +351,29 @@ def preamplifier(library, parts, core, ratio, cr, process, temp):
         + pair.gds * pre["M1"]["w"] * pre["M1"]["units"]
     gain = gm_in / g_out
 
-    # the arming stage's pair and the StrongARM's pair hang on each output
-    arm_pair, arm_width = point(library, arm["M1"], tail / 2, process, temp, vds=0.3)
+    # the wide arming device and the StrongARM's pair hang on OP
+    arm_tail = sink * arm["MT"]["units"]
+    wide, wide_width = point(library, arm["M1"], arm_tail / 2, process, temp, vds=0.3)
     strongarm = parts["strongarm"]["M1"]
     sa = operate(library, strongarm["kind"], strongarm["l"], 1.0, 1, process, temp, vds=0.05, vgs=diode.vgs)
     sa_width = strongarm["w"] * strongarm["units"]
-    cap = (diode.cgg * (load["w"] + cross["w"]) + arm_pair.cgg * arm_width + sa.cgg * sa_width
+    cap = (diode.cgg * (load["w"] + cross["w"]) + wide.cgg * wide_width + sa.cgg * sa_width
            + pair.cgd * pre["M1"]["w"] * pre["M1"]["units"])
     tau = cap / g_out
     slope = ratio * branch / cr
     lag = slope * tau
 
-    # window: the sink into the diode side moves the trip by W at the outputs
-    arm_tail, window_sink = sink * arm["MT"]["units"], sink * arm["MW"]["units"]
-    low, _ = point(library, arm["M1"], (arm_tail - window_sink) / 2, process, temp, vds=0.3)
-    high, _ = point(library, arm["M2"], (arm_tail + window_sink) / 2, process, temp, vds=0.3)
-    window_out = high.vgs - low.vgs
+    # window: the wide device on OP needs W less gate voltage at the same current
+    narrow, narrow_width = point(library, arm["M2"], arm_tail / 2, process, temp, vds=0.3)
+    window_out = narrow.vgs - wide.vgs
 
     # arming delay: D2 leaves the clamp's level as the outputs slew past W
-    mirror, _ = diode_point(library, arm["M3"], window_sink + (arm_tail - window_sink) / 2, process, temp)
-    clamp, _ = diode_point(library, arm["MC"], arm_tail - window_sink, process, temp)
+    mirror, _ = diode_point(library, arm["M3"], arm_tail / 2, process, temp)
+    clamp, _ = diode_point(library, arm["MC"], arm_tail / 2, process, temp)
     swing = max(clamp.vgs - mirror.vgs, 0.02)
-    node = arm_pair.cgd * arm_width + mirror.cgd * arm["M4"]["w"] + clamp.cgg * arm["MC"]["w"] * arm["MC"]["l"] \
-        + point(library, arm["M5"], 1e-9, process, temp, vds=0.9)[0].cgg * arm["M5"]["w"]
-    gm_arm = arm_pair.gm * arm_width
+    node = (narrow.cgd * narrow_width + mirror.cgd * arm["M4"]["w"] + clamp.cgg * arm["MC"]["w"]
+            + point(library, arm["M5"], 1e-9, process, temp, vds=0.9)[0].cgg * arm["M5"]["w"])
+    gm_arm = narrow.gm * narrow_width
     delay = math.sqrt(2 * node * swing / (gm_arm * gain * slope))
     return Stage(tail, gain, tau, slope, lag, window_out, window_out / gain, slope * delay)
 
@@ -384,19 +382,30 @@ def offsets(library, parts, stage, models):
     """Offset sigma of the arming stage and the StrongARM at their own
     inputs, the preamplifier's outputs."""
     arm, strongarm = parts["arm"], parts["strongarm"]
-    pair = gm_id_at(library, arm["M1"], stage.tail / 2)
-    mirror = gm_id_at(library, arm["M3"], stage.tail / 2)
-    try:
-        arm_sigma = offset_sigma([(arm["M1"]["kind"], arm["M1"]["w"], arm["M1"]["l"], 1.0),
-                                  (arm["M3"]["kind"], arm["M3"]["w"], arm["M3"]["l"], mirror / pair)], models)
+    half = stage.tail / 2
+    pair = gm_id_at(library, arm["M2"], half)
+    mirror = gm_id_at(library, arm["M3"], half)
 
-        # The latch pairs are left out: they are referred through the
-        # integration gain, and the Monte Carlo of runs/offset.toml holds the
-        # input pair's term alone against the whole comparator.
+    # M5 compares D2 with its own threshold, so its offset reaches the input
+    # divided by the first stage's gain, which the clamp holds down
+    narrow, width = point(library, arm["M2"], half, "tt", 27, vds=0.3)
+    level, _ = diode_point(library, arm["M3"], half, "tt", 27)
+    clamp = operate(library, arm["MC"]["kind"], arm["MC"]["l"], 1.0, 1, "tt", 27, vds=level.vgs, vgs=level.vgs)
+    first = narrow.gm * width / (clamp.gm * arm["MC"]["w"] + narrow.gds * width + level.gds * arm["M4"]["w"])
+    try:
+        sigma = {name: threshold_sigma(arm[name]["kind"], arm[name]["w"], arm[name]["l"], models)
+                 for name in ("M1", "M2", "M3", "M4", "M5")}
         strongarm_sigma = offset_sigma([(strongarm["M1"]["kind"], strongarm["M1"]["w"], strongarm["M1"]["l"], 1.0)],
                                        models)
     except MismatchError as error:
         raise SizingError(str(error)) from None
+    weight = mirror / pair
+    arm_sigma = math.sqrt(sigma["M1"] ** 2 + sigma["M2"] ** 2 + (weight * sigma["M3"]) ** 2
+                          + (weight * sigma["M4"]) ** 2 + (sigma["M5"] / first) ** 2)
+
+    # The latch pairs are left out: they are referred through the
+    # integration gain, and the Monte Carlo of runs/offset.toml holds the
+    # input pair's term alone against the whole comparator.
     return arm_sigma, strongarm_sigma
 
 

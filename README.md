@@ -16,7 +16,7 @@ The ports of `tsense_core` are listed in the table below.
 | G | output | gate of the PTAT mirrors |
 | VCP | output | gate of the mirror cascodes |
 
-The block `tsense` joins `tsense_core` to the ramp, the preamplifier, the arming stage, the strobe, the StrongARM comparator and the logic, all drawn at transistor level. A 2/16 pfet copy of the branch current, cascoded, charges CR, four MIM units of 20.7 by 20.7 um, through the steering switch MSA. During a reset MSB takes the charging current to ground and the 0.84/0.42 nfet MSW empties CR, with a half-size dummy on the inverted pulse. A continuous-time preamplifier compares the ramp with VREF. Its nfet pair runs on a sink of four copies of a cascoded PTAT copy, about 200 nA, so its tail follows the ramp and not VDD. Its loads are 8/1 pfet diodes with cross-coupled 7/1 pfets, which set a gain near 19 by their width ratio, and its outputs OP and ON sit one pfet VSG below VDD. Both decisions read OP and ON, so the preamplifier's own offset and lag move them together and the trim removes both. The arming stage is an nfet pair on a 200 nA sink with a pfet mirror load, and three sink copies into the mirror's diode side make it trip while OP - ON is still about 80 mV below balance, about 4 mV of ramp. It starts a current-starved ring of five stages. Each strobe lets the PMOS-input StrongARM compare OP with ON. Its first "above" sets an SR latch, whose output stops the ring, starts the reset and clocks the toggle flip-flop that drives OUT. The ring stops with its clock low, which holds the StrongARM in reset. A PTAT copy charges the small capacitor CD from the latch's own output, and an nfet detector clears the latch once CD passes its threshold, so a set latch clears itself whatever set it. CD empties only once QB is high, so the clearing pulse outlasts the latch's own settling. The sizes are in sizing/tsense.toml, which the tool writes from the tables and from sizing/tsense_core.toml.
+The block `tsense` joins `tsense_core` to the ramp, the preamplifier, the arming stage, the strobe, the StrongARM comparator and the logic, all drawn at transistor level. A 2/16 pfet copy of the branch current, cascoded, charges CR, four MIM units of 20.7 by 20.7 um, through the steering switch MSA. During a reset MSB takes the charging current to ground and the 0.84/0.42 nfet MSW empties CR, with a half-size dummy on the inverted pulse. A continuous-time preamplifier compares the ramp with VREF. Its nfet pair runs on a sink of four copies of a cascoded PTAT copy, about 200 nA, so its tail follows the ramp and not VDD. Its loads are 10/2 pfet diodes with cross-coupled 8/2 pfets, which set its gain by their width ratio, and its outputs OP and ON sit one pfet VSG below VDD. Both decisions read OP and ON, so the preamplifier's own offset and lag move them together and the trim removes both. The arming stage is an nfet pair on a 200 nA sink with a pfet mirror load, and its device on OP is 6.5 times as wide as the one on ON, so it trips while OP - ON is still W below balance, about 77 mV by the tables. It starts a current-starved ring of five stages. Each strobe lets the PMOS-input StrongARM compare OP with ON. Its first "above" sets an SR latch, whose output stops the ring, starts the reset and clocks the toggle flip-flop that drives OUT. The ring stops with its clock low, which holds the StrongARM in reset. A PTAT copy charges the small capacitor CD from the latch's own output, and an nfet detector clears the latch once CD passes its threshold, so a set latch clears itself whatever set it. CD empties only once QB is high, so the clearing pulse outlasts the latch's own settling. The sizes are in sizing/tsense.toml, which the tool writes from the tables and from sizing/tsense_core.toml.
 
 The period follows RP(T)/T. With P27 the period read at 27 °C on the same die, the readout of Section 3.4 turns a period into a temperature.
 
@@ -121,7 +121,7 @@ The preamplifier's gain is its pair's gm over the loads' net conductance, the di
 
 `make offset` runs that Monte Carlo. benches/offset.py finds each tt_mm sample's trip point at 27 °C by sixteen halvings, the arming comparator's from operating points and the StrongARM's from single strobes with CR on its ramp input and the real core on VREF, for seeds 1 to 20, and writes runs/offset.toml with the sizing files' hash. It also records the nominal StrongARM's trip and the time it takes to decide 0.1 mV either side of it. tests/test_offset.py holds each prediction within a factor of 2 of the recorded sigma and fails once the sizing files no longer match the hash. With `--change PART.DEVICE=W/L` and `--vref-mim SIDE` it runs a copy of the netlist with other sizes, for the attempts of doc/design_review.rst, Section 11.
 
-`make window` reads the comparator bench of the last sign-off run and prints, at each corner, the window, the window needed (the travel and the arming trip plus the file's four sigmas of the predicted difference), the travel, what is left in mV and in sigmas, the strobes that a nominal reading runs from the arming comparator's firing to the StrongARM's trip, the quantisation, and the seconds of a reading at the fixed and per-strobe costs of the plan in runs/budget.toml. It counts the strobes from the arming comparator's firing, with the StrongARM's nominal trip from runs/offset.toml, and holds them against the strobes that the trim bench of the same run counted at each corner, failing past a factor of 1.5 either way. In `signoff sim` runs of both benches on the schematic of commit bf7cad1 the prediction came to 0.91 to 0.95 of the count, 42.6 to 53.1 strobes against 47 to 56, and 148 to 183 s a reading. On the benches of the CI run of commit 72145e9 it gives a needed window of 89.4 to 90.1 mV, nine segments of RR, against the one segment drawn.
+`make window` reads the comparator bench of the last sign-off run and prints, at each corner, the window left between the arming stage's firing and the StrongARM's deciding strobe, the offset difference referred to the ramp, the margin in sigmas, the strobes that a nominal reading runs with the deciding one, the quantisation, and the seconds of a reading at the fixed and per-strobe costs of the plan in runs/budget.toml. It holds the strobes against those that the trim bench of the same run counted at each corner, within a factor of 1.5 either way. It fails when the least margin is under the sizing file's four sigmas, when the coarsest step passes 0.036 % of the period, when the bench's margin is more than 1 % off the window over the sigma, or when the strobes disagree, and it fails on a missing or garbled log.
 
 ### 3.4 Readout
 

@@ -9,6 +9,7 @@ from hoatzin.models import xhigh_po
 
 PERIODS = ("first", "second")
 SECOND  = 60e-6     # s; between the first and second openings at 27 C
+STOP    = "130u"    # bound past three openings; two periods at ss, 27 C take 101 us
 
 
 def control(run):
@@ -17,7 +18,7 @@ def control(run):
     lines = R.probe("away", R.probe_temperature(run.celsius, run.celsius)) + [
         f"option temp={run.celsius:g}",
         f"stop when v(xdut.reset) < {half:g} when v(xdut.ramp) < {R.EMPTY:g} when time > {SECOND:g}",
-        f"tran 0.1n {R.STOP} 0 200n",
+        f"tran 0.1n {STOP} 0 200n",
         *[f"meas tran {mark} when v(xdut.reset)={half:g} fall={count}" for count, mark in enumerate(marks, 1)],
         f"meas tran drawn avg i(vsupply) from=released to={marks[-1]}",
         "let idd = -drawn*1e6",

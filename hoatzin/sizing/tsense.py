@@ -41,7 +41,7 @@ BIAS_DIODE    = 4.0                   # length of the ring's bias diodes, 1 um f
 WINDOW_SIGMAS = 4.0                   # offset difference the arming window must hold
 
 SINK          = ("nfet", 1.0, 4.0)    # NB diode, tails and window sink, one copy each
-PREAMP_PAIR   = ("nfet", 2.0, 1.0, 2)
+PREAMP_PAIR   = ("nfet", 2.0, 1.0, 1)   # one finger, for little overlap onto the ramp
 PREAMP_LOAD   = ("pfet", 10.0, 2.0)   # diode load, one finger
 PREAMP_CROSS  = 8.0                   # cross-coupled load's finger, 0.8 of the diode
 PREAMP_TAIL   = 4                     # sink copies

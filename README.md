@@ -119,7 +119,7 @@ The file also predicts the trip-point sigma of both comparators. hoatzin/sizing/
 
 The preamplifier's gain is its pair's gm over the loads' net conductance, the diode's gm less the cross-coupled device's at the same VSG, plus the output conductances, all from the tables at the corner's branch current. Its output time constant takes the loads' gate capacitance and the gates of the two stages behind it, and its lag is that time constant times the ramp's slope. The arming window W is the difference of the arming pair's gate voltages at the two currents that the sink sets, and the travel during the arming delay comes from the time that the stage's output node needs to leave the clamp's level while the preamplifier's output slews past W. The file gives the gain, the window at the ramp and the margin in sigmas at nine corners, the strobe period of the ring from its stages' gate capacitance and starving currents, and the strobes and quantisation of a reading at tt and 27 °C. The period that it predicts includes the lag.
 
-`make offset` runs that Monte Carlo. benches/offset.py finds each tt_mm sample's trip point at 27 °C by sixteen halvings, the arming comparator's from operating points and the StrongARM's from single strobes with CR on its ramp input and the real core on VREF, for seeds 1 to 20, and writes runs/offset.toml with the sizing files' hash. It also records the nominal StrongARM's trip and the time it takes to decide 0.1 mV either side of it. tests/test_offset.py holds each prediction within a factor of 2 of the recorded sigma and fails once the sizing files no longer match the hash. With `--change PART.DEVICE=W/L` and `--vref-mim SIDE` it runs a copy of the netlist with other sizes, for the attempts of doc/design_review.rst, Section 11.
+`make offset` runs that Monte Carlo. benches/offset.py runs each tt_mm sample of seeds 1 to 20, and a nominal run, as one ngspice run of the whole block with EN low, since the kit draws mismatch once per instance in the order that the deck expands them and a deck of one comparator would draw another die. A source on the block's own RAMP net holds the ramp at VREF plus vdiff, and sixteen halvings find three trips at 27 °C in that run: the preamplifier's balance from operating points, the arming stage's trip from operating points, and the StrongARM's trip from short runs in which the ring strobes by itself. It writes runs/offset.toml with the sizing files' hash, the trips of every sample, and the sigma of each stage's trip from the balance and of the window between them, against the sizing file's sigmas referred to the ramp through the predicted gain. It fails when a sigma is not within a factor of 2 of its prediction either way, and tests/test_offset.py holds the record to the same and fails once the sizing files no longer match the hash. With `--change PART.DEVICE=W/L` it runs a copy of the netlist with other sizes.
 
 `make window` reads the comparator bench of the last sign-off run and prints, at each corner, the window left between the arming stage's firing and the StrongARM's deciding strobe, the offset difference referred to the ramp, the margin in sigmas, the strobes that a nominal reading runs with the deciding one, the quantisation, and the seconds of a reading at the fixed and per-strobe costs of the plan in runs/budget.toml. It holds the strobes against those that the trim bench of the same run counted at each corner, within a factor of 1.5 either way. It fails when the least margin is under the sizing file's four sigmas, when the coarsest step passes 0.036 % of the period, when the bench's margin is more than 1 % off the window over the sigma, or when the strobes disagree, and it fails on a missing or garbled log.
 

@@ -1186,3 +1186,10 @@ ramp transient, is about 2.4 times the small-signal lag, since the side
 that carries no current must first leave the rail. It is about 18.5 mV at
 every corner and trims out with the offset, and the tool's period
 prediction carries only the small-signal part.
+
+The spec check of the CI run of commit caf1b40 met the arm_window row at
+all six corners, with 5.34 sigma at ff, 0 °C the least, and the README,
+Section 2, gives its figures with those of the Monte Carlo. Over the line
+sweep the lag moved by 0.20 to 0.49 mV, more than the 0.10 °C/V term of
+Section 8.2 of the architecture allows, and that term stands in
+signoff/pending although the line row is met.

@@ -31,55 +31,55 @@ The ports of `tsense` are listed in the table below.
 
 ## 2 Results
 
-The figures below come from the spec check of `.ci/run` on a fresh clone of commit 4f4440f, on the netlist of tsense_core that Magic extracted with resistance and capacitance from the routed layout of Section 3.5, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V). That run was stopped before its fault check, since signoff took the start-up swing for a figure printed in the wrong unit.
+The figures below come from the spec check of `.ci/run` on a fresh clone of commit caf1b40, on the netlist of tsense_core that Magic extracted with resistance and capacitance from the routed layout of Section 3.5, at the six binding corners (tt, ss and ff at 0 and 50 °C, 1.8 V).
 
 | Figure | Limit | Worst | Range |
 |---|---|---|---|
-| psrr_10k | at least 40 dB | 47.8 dB at ss, 0 °C | 47.8 to 51.1 dB |
+| psrr_10k | at least 40 dB | 50.0 dB at ss, 0 °C | 50.0 to 53.4 dB |
 | loop phase margin | at least 45° | 70.3° at ss, 50 °C | 70.3 to 71.9° |
-| loop gain margin | at least 10 dB | 19.6 dB at ff, 50 °C | 19.6 to 20.8 dB |
+| loop gain margin | at least 10 dB | 19.5 dB at ff, 50 °C | 19.5 to 20.7 dB |
 | start-up swing of S, last 20 us, 1.62, 1.8 and 1.98 V | at most 0.5 mV | 0.00006 mV at ss, 0 °C | 0.00002 to 0.00006 mV |
 | swing of S 30 us after a forced kick | at most 0.5 mV | 0.00001 mV | 0 to 0.00001 mV |
 | start-up, 10 us ramp, the slowest of three supplies | at most 100 us (stretch) | 51.5 us at ss, 0 °C | 44.4 to 51.5 us |
-| start-up, 10 ms ramp | at most 10.1 ms | 6.79 ms at ss, 0 °C | 6.05 to 6.79 ms |
+| start-up, 10 ms ramp | at most 10.1 ms | 6.80 ms at ss, 0 °C | 6.05 to 6.80 ms |
 | coupling into B | at most 6 fF | 1.88 fF | |
 | bounding box of tsense_core | none for the cell | 87.33 by 141.02 um, 12,315 um2 | |
 
-DRC, LVS and extraction passed in that run. The start-up bench runs the extracted core with its wire resistance folded into its nets, and at tt, 0 °C and 1.8 V the folded core settled within 0.02 us of the whole extraction (doc/design_review.rst, Section 12). At 1.8 V the core settled in 37.6 to 42.3 us, and at 1.98 V in 33.3 to 36.9 us. The forced kick moved S by 0.16 to 0.24 mV at most before it settled again. Against the channel-routed layout of commit e562a82 the psrr figure of commit 226509b rose by 3.2 dB and the cell shrank by 13 % (doc/design_review.rst, Section 9). With the weak kick's seventeen devices drawn in, the layout of this run has 1.8 dB less psrr at ss, 0 °C and 584 um2 more area than that of commit 226509b.
+DRC, LVS, extraction and the five faults passed in that run. The start-up bench runs the extracted core with its wire resistance folded into its nets, and at tt, 0 °C and 1.8 V the folded core settled within 0.02 us of the whole extraction (doc/design_review.rst, Section 12). At 1.8 V the core settled in 37.6 to 42.3 us, and at 1.98 V in 33.3 to 36.9 us. The forced kick moved S by 0.16 to 0.24 mV at most before it settled again. Against the channel-routed layout of commit e562a82 the psrr figure of commit 226509b rose by 3.2 dB and the cell shrank by 13 % (doc/design_review.rst, Section 9). With VARM's tap and CARM gone, psrr at ss, 0 °C rose from the 47.8 dB of the CI run of commit 4f4440f, at the same bounding box.
 
-The whole sensor runs on its schematic. The figures below come from the spec check of the same run. The readout's correction was fitted to the tt rows of a `signoff sim` run of the trim bench in the work tree of commit e562a82, which read zero there, so the ss and ff rows are the test.
+The whole sensor runs on its schematic. The figures below come from the spec check of `.ci/run` on a fresh clone of commit caf1b40, in which DRC, LVS and extraction of tsense_core passed again without VARM and CARM, at the same cell size. The readout's correction was fitted to the tt rows of a `signoff sim` run of the trim bench in the work tree of that commit, which read zero there, so the ss and ff rows are the test.
 
-| Corner | Period | Period at 27 °C | Error after trim | Line sensitivity |
-|---|---|---|---|---|
-| tt, 0 °C | 56.022 us | 47.889 us | -0.000 °C | -0.270 °C/V |
-| tt, 50 °C | 42.155 us | 47.889 us | -0.047 °C | -0.389 °C/V |
-| ss, 0 °C | 57.070 us | 48.794 us | +0.029 °C | -0.299 °C/V |
-| ss, 50 °C | 42.943 us | 48.794 us | -0.011 °C | -0.645 °C/V |
-| ff, 0 °C | 54.963 us | 46.975 us | -0.034 °C | -0.358 °C/V |
-| ff, 50 °C | 41.342 us | 46.975 us | -0.011 °C | -0.160 °C/V |
+| Corner | Period | Period at 27 °C | Error after trim | Line sensitivity | Strobes at 27 °C |
+|---|---|---|---|---|---|
+| tt, 0 °C | 57.987 us | 49.577 us | +0.000 °C | -0.546 °C/V | 13 |
+| tt, 50 °C | 43.625 us | 49.577 us | +0.000 °C | -0.717 °C/V | 13 |
+| ss, 0 °C | 59.044 us | 50.489 us | +0.028 °C | -0.599 °C/V | 13 |
+| ss, 50 °C | 44.434 us | 50.489 us | -0.026 °C | -0.639 °C/V | 13 |
+| ff, 0 °C | 56.934 us | 48.650 us | -0.093 °C | -0.617 °C/V | 12 |
+| ff, 50 °C | 42.808 us | 48.650 us | +0.008 °C | -0.633 °C/V | 12 |
 
-The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread by +0.60 to +0.66 °C at 0 °C and -0.55 to -0.59 °C at 50 °C. One strobe is about 0.04 °C, and the line sensitivity of a corner moves by a few strobes across the sweep. At ss, 50 °C the 1.98 V reading ran 46 strobes against 53 at 1.8 V and read 0.116 °C lower. In the same run the mean supply current at 27 °C was 1.855 uA at tt, 1.809 uA at ss and 1.962 uA at ff, against 5 uA. The ramp held 0.022 to 0.075 mV at the end of a reset, at 1.62 and 1.98 V at ss, 0 °C and ff, 50 °C, against ±0.1 mV. In the CI run of commit e562a82 the period at tt fell by 0.580 %/K about 27 °C, against the 0.583 %/K that the tool predicts with the resistor's coefficient, and in that of commit 226509b the ratio_4to1 fault, MN2 cut to four units, read -2.42 to +2.28 °C, outside the row at all six corners.
+The limits are ±2 °C and ±1 °C/V. Before the correction the readout misread by +0.57 to +0.68 °C at 0 °C and -0.52 to -0.55 °C at 50 °C in the same `signoff sim` run. One strobe is about 0.04 °C. In the same CI run the mean supply current at 27 °C was 2.321 uA at tt, 2.299 uA at ss and 2.388 uA at ff, against 5 uA, and the ramp held 0.035 to 0.061 mV at the end of a reset, at 1.62 and 1.98 V at ss, 0 °C and ff, 50 °C, against ±0.1 mV. The period at tt fell by 0.579 %/K about 27 °C, against the 0.580 %/K that the tool predicts, and `make check-slope` held the period at 27 °C, 49.577 us, against the predicted 47.503 us, which carries only the preamplifier's small-signal lag. The ratio_4to1 fault failed the trim row, as did the other four faults their checks.
 
-The forced power-up start, latch set and StrongARM holding "above", met the steady period within 1 % at tt and ff at 0 °C only, as the table below gives. The core no longer cycles, but it is still starting when the bench releases its forced states at 12 us, and VREF settles with a time constant of about 4.4 us after it starts (doc/design_review.rst, Section 12).
+The preamplifier's outputs reach their balance 24.8 to 25.8 mV of ramp after the ramp passes VREF. That lag is common to both decisions and trims out, but the line bench gives 0.20 to 0.49 mV more of it at 1.98 V than at 1.62 V, 0.16 to 0.35 °C/V against the 0.10 °C/V that Section 8.2 of the architecture gives that term (signoff/pending).
+
+The forced power-up start, latch set and StrongARM holding "above", met the steady period within 1 % at tt and ff at 0 °C only, as the table below gives for the same run. The core is still starting when the bench releases its forced states at 12 us, and VREF settles with a time constant of about 4.4 us after it starts (doc/design_review.rst, Section 12).
 
 | Corner | tt, 0 °C | tt, 50 °C | ss, 0 °C | ss, 50 °C | ff, 0 °C | ff, 50 °C |
 |---|---|---|---|---|---|---|
-| worse of the second and third periods | 0.37 % | 2.34 % | 1.17 % | 3.35 % | 0.64 % | 88.2 % |
+| worse of the second and third periods | 0.29 % | 2.16 % | 1.05 % | 3.35 % | 0.44 % | 1.11 % |
 
-The comparator bench gave an arming delay of 0.264 to 0.284 us, an offset of -0.25 mV on its 0.5 mV sweep step and a strobe of 77.0 to 93.6 MHz.
+The comparator bench of the same run gave the arming window below at each corner. The window is the ramp's travel from the arming stage's firing to the StrongARM's deciding strobe, on a copy of the ramp at the corner's slope. Each stage's predicted offset sigma is referred to the ramp through the outputs' slew where that stage decides, 368 to 421 mV/us at the arming stage's trip and 222 to 295 mV/us at balance, 17 to 19 times the slope, while the DC gain is 11.8 to 12.6. The arming delay was 0.087 to 0.107 us against 0.5 us, the arming stage's DC trip 4.9 to 6.4 mV of ramp below VREF, and the strobe 77.0 to 93.6 MHz.
 
-The arming window does not hold under mismatch. The sizing tool predicts a trip-point sigma of 18.7 mV for the arming comparator and 10.7 mV for the StrongARM from the kit's mismatch models, 21.5 mV for their difference, and the Monte Carlo of runs/offset.toml gave 21.9 and 10.0 mV over 20 seeds on the sizing files of the start-up change (13.5 and 10.6 mV on those before it, whose seeds drew other values). A `signoff sim` of the comparator bench on the schematic of commit bf7cad1 gave the margins below, each the window less the arming trip and the ramp's travel during the arming delay, against the four sigmas that Section 5.2 of the architecture asks for.
+| Corner | Window | Sigma at the ramp | Margin | Strobes of a reading by `make window` | Strobes counted |
+|---|---|---|---|---|---|
+| tt, 0 °C | 1.583 mV | 0.274 mV | 5.78 sigma | 10.8 | 10 |
+| tt, 50 °C | 2.488 mV | 0.267 mV | 9.32 sigma | 15.8 | 15 |
+| ss, 0 °C | 1.844 mV | 0.264 mV | 6.98 sigma | 11.8 | 10 |
+| ss, 50 °C | 2.593 mV | 0.262 mV | 9.88 sigma | 15.9 | 15 |
+| ff, 0 °C | 1.502 mV | 0.281 mV | 5.34 sigma | 10.6 | 10 |
+| ff, 50 °C | 2.394 mV | 0.272 mV | 8.79 sigma | 15.7 | 15 |
 
-| Corner | Window | Travel | Left | Margin |
-|---|---|---|---|---|
-| tt, 0 °C | 10.02 mV | 3.72 mV | 6.55 mV | 0.30 sigma |
-| tt, 50 °C | 11.74 mV | 4.18 mV | 7.81 mV | 0.36 sigma |
-| ss, 0 °C | 10.02 mV | 3.76 mV | 6.51 mV | 0.30 sigma |
-| ss, 50 °C | 11.74 mV | 4.26 mV | 7.73 mV | 0.36 sigma |
-| ff, 0 °C | 10.02 mV | 3.60 mV | 6.67 mV | 0.31 sigma |
-| ff, 50 °C | 11.74 mV | 4.07 mV | 7.92 mV | 0.37 sigma |
-
-About a third of the dies would therefore arm after the crossing and be read by the arming comparator. A StrongARM whose pair is large enough for a sigma near 1 mV kicks VREF more than the ramp and decides too slowly within a strobe, so the row stands in signoff/pending (doc/design_review.rst, Section 11).
+The arm_window row asks for four sigmas, and the least margin is 5.34 sigma at ff, 0 °C. The coarsest strobe step was 0.027 % of the period at ss, 50 °C, against 0.036 %. The Monte Carlo of runs/offset.toml, 20 tt_mm seeds of the whole block at 27 °C, gave sigmas of 0.277 mV for the StrongARM's trip from the preamplifier's balance, 0.488 mV for the arming stage's and 0.658 mV for the window between them, against 0.380, 0.404 and 0.555 mV predicted, and its least window was 3.86 mV at seed 3, static and so before the arming delay.
 
 ## 3 Lookup tables, sizing and layout
 
@@ -172,15 +172,15 @@ A period runs from one opening of the reset switch to the next. At tt and 27 °C
 
 Every reading also prints the strobes it ran, the CLKB falls from ARM's rise to the latch's set edge with the deciding one, counted on the simulated points, as strobes_27c and strobes_run in the trim bench, strobes_1p62, strobes_1p8 and strobes_1p98 in the line bench, and likewise in the supply and powerup benches. The ring slows by about 15 % along a window, so a count from the first strobe periods would read a few strobes high.
 
-Each deck sets method=gear, trtol=1 and chgtol=3e-16. With ngspice's default charge tolerance a step of a few ns can set the SR latch or damp the ring, since their nodes hold a few fC (doc/design_review.rst, Section 7). `make readings` times one reading at tt and 27 °C as the benches take it, from the operating point with EN low to the first opening of the switch. The seconds below are wall time on one thread, three readings at once on an eight-core machine beside other simulations, from the run recorded in runs/readings.toml on the schematic of commit bf7cad1.
+Each deck sets method=gear, trtol=1 and chgtol=3e-16. With ngspice's default charge tolerance a step of a few ns can set the SR latch or damp the ring, since their nodes hold a few fC (doc/design_review.rst, Section 7). `make readings` times one reading at tt and 27 °C as the benches take it, from the operating point with EN low to the first opening of the switch. The seconds below are wall time on one thread, three readings at once on an eight-core machine beside other simulations, from the run recorded in runs/readings.toml on the schematic of commit caf1b40.
 
 | Reading | Seconds | Time points | Strobes |
 |---|---|---|---|
-| quiet supply | 174.8 | 14,131 | 52 |
-| 100 mV, 10 MHz, 1 ns-edge square wave on VDD over the whole run | 379.4 | 35,236 | 52 |
-| mismatch on, seed 7 | 489.5 | 35,369 | 132 |
+| quiet supply | 22.2 | 3,751 | 13 |
+| 100 mV, 10 MHz, 1 ns-edge square wave on VDD over the whole run | 67.4 | 24,228 | 11 |
+| mismatch on, seed 7 | 20.6 | 3,709 | 13 |
 
-The quiet reading costs about 10 s plus 3.2 s a strobe, as Section 5.2 of the architecture gives. The mismatch sample armed early and ran 132 strobes.
+Against the square wave, the arming stage fired 21.2 ns and the deciding strobe came 45.3 ns earlier than in the quiet reading, four strobes, and the period read 45.0 ns, 0.090 %, shorter, about 0.16 °C at tt. That is one phase of the wave, not the aimed edges of the noise bench. The mismatch sample of seed 7 ran 13 strobes and was decided by the StrongARM. The run of commit bf7cad1, before the preamplifier, took 174.8 s for a quiet reading of 52 strobes on another machine.
 
 CI runs trim and line at the six corners, supply at 27 °C once a process, the residue at ss, 0 °C and at ff, 50 °C, and one forced start of the powerup bench at each corner, the latch powering up set with the StrongARM holding "above". `make powerup` runs all eight starts at the six corners.
 
@@ -191,7 +191,7 @@ Two commands do all the set-up on a fresh machine. The first builds the sensor a
     make signoff
     make test
 
-Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml`, `make check-slope` and `make window`, and prints signoff/pending. Nothing in CI fails on elapsed time. The budget of the architecture's Section 10.4 is a test instead: tests/test_budget.py sums the seconds recorded in runs/budget.toml over the runs that signoff/tsense.toml asks for, on two cores, and holds the sum under 50 minutes. By the records of the CI runs of commits e562a82, 226509b and 4f4440f it comes to 20,171 s, of which the refused Monte Carlo samples of the trim row make 11,160 s, so the test is a listed miss (project:ci_budget in signoff/pending). runs/budget.toml also holds the plan of Section 10.4 of the architecture, the readings, runs and form of every row, with full readings at 10 s plus 3.2 s a strobe at the 52 strobes of runs/readings.toml, short forms at an estimated 58 s, and the noise row at 2.17 times a quiet reading from the same record. `make budget` prints both sums, and the plan comes to 13,206 s on two cores, also a listed miss.
+Both create the virtual environment `.venv` from `$PYTHON_EXE` (or `python3`) and install klayout, numpy and pytest from PyPI, the three libraries the code imports. CI runs `.ci/run`, which calls `make tables-check` and `make test`, runs `signoff run signoff/tsense.toml`, `make check-slope` and `make window`, and prints signoff/pending. Nothing in CI fails on elapsed time. The budget of the architecture's Section 10.4 is a test instead: tests/test_budget.py sums the seconds recorded in runs/budget.toml over the runs that signoff/tsense.toml asks for, on two cores, and holds the sum under 50 minutes. By the records of the CI runs of commits e562a82, 226509b, 4f4440f and caf1b40 it comes to 6,633 s, of which the refused Monte Carlo samples of the trim row make 4,160 s, so the test is a listed miss (project:ci_budget in signoff/pending). runs/budget.toml also holds the plan of Section 10.4 of the architecture, the readings, runs and form of every row, with full readings at 10 s plus 3.2 s a strobe at the 13 strobes of runs/readings.toml, short forms at an estimated 58 s, and the noise row at 3.04 times a quiet reading from the same record. `make budget` prints both sums, and the plan comes to 13,033 s on two cores, also a listed miss. The whole `.ci/run` of commit caf1b40 took 1,421 s of wall time on this eight-core machine, and no two-core run was made.
 
 The targets are listed in the table below.
 

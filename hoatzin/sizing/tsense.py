@@ -341,10 +341,8 @@ def preamplifier(library, parts, core, ratio, cr, process, temp):
 
     # loads share the side's current by width at one VSG
     load, cross = pre["M3"], pre["M5"]
-    share = load["w"] / (load["w"] + cross["w"])
     diode, _ = diode_point(library, {**load, "w": 1.0, "units": 1}, side / (load["w"] + cross["w"]), process, temp)
     common = SUPPLY - diode.vgs
-    vref = summary.get(f"vref_{process}_{temp}c_v", summary["vref_tt_27c_v"])
     pair, _ = point(library, pre["M1"], side, process, temp, vds=max(common - 0.2, 0.1))
     gm_in = pair.gm * pre["M1"]["w"] * pre["M1"]["units"]
     g_out = diode.gm * (load["w"] - cross["w"]) + diode.gds * (load["w"] + cross["w"]) \

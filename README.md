@@ -115,9 +115,9 @@ With the resistor's law the branch current at ff and 50 °C rises to 113.8 nA, a
 
 `make check-slope` holds that prediction against the trim bench of the last sign-off run at tt_0c and tt_50c, which read the period at 0, 27 and 50 °C. The slope must agree within 25 %, with the same sign, and the period at 27 °C within 5 %.
 
-The file also predicts the trip-point sigma of both comparators. hoatzin/sizing/mismatch.py reads each device's threshold sigma from the kit's own model files, the matching constant of models_global.spice and the delvto expression of the device's subcircuit, whose size factors the nfet's mismatch term carries and the pfet's does not. The kit draws one value for each subcircuit instance, so an instance written with m fingers gets one draw for all of them. The arming stage's sigma adds its mirror's term, weighted by the ratio of the mirror's gm/ID to the pair's from the tables. The StrongARM's is its input pair alone. Both are sigmas at the stages' own inputs, the preamplifier's outputs, and the file refers them to the ramp through the gain it predicts at each of nine corners.
+The file also predicts the trip-point sigma of both comparators. hoatzin/sizing/mismatch.py reads each device's threshold sigma from the kit's own model files, the matching constant of models_global.spice and the delvto expression of the device's subcircuit, whose size factors the nfet's mismatch term carries and the pfet's does not. The kit draws one value for each subcircuit instance, so an instance written with m fingers gets one draw for all of them. The arming stage's sigma adds the thresholds of its two unequal pair devices, its mirror's, weighted by the ratio of the mirror's gm/ID to the pair's from the tables, and M5's, divided by the first stage's gain, which the clamp holds down. The StrongARM's is its input pair alone. Both are sigmas at the stages' own inputs, the preamplifier's outputs, and the file refers them to the ramp through the gain it predicts at each of nine corners.
 
-The preamplifier's gain is its pair's gm over the loads' net conductance, the diode's gm less the cross-coupled device's at the same VSG, plus the output conductances, all from the tables at the corner's branch current. Its output time constant takes the loads' gate capacitance and the gates of the two stages behind it, and its lag is that time constant times the ramp's slope. The arming window W is the difference of the arming pair's gate voltages at the two currents that the sink sets, and the travel during the arming delay comes from the time that the stage's output node needs to leave the clamp's level while the preamplifier's output slews past W. The file gives the gain, the window at the ramp and the margin in sigmas at nine corners, the strobe period of the ring from its stages' gate capacitance and starving currents, and the strobes and quantisation of a reading at tt and 27 °C. The period that it predicts includes the lag.
+The preamplifier's gain is its pair's gm over the loads' net conductance, the diode's gm less the cross-coupled device's at the same VSG, plus the output conductances, all from the tables at the corner's branch current. Its output time constant takes the loads' gate capacitance and the gates of the two stages behind it, and its lag is that time constant times the ramp's slope. The arming window W is the difference of the arming pair's gate voltages at the two currents that the sink sets, and the travel during the arming delay comes from the time that the stage's output node needs to leave the clamp's level while the preamplifier's output slews past W. The file gives the gain, the window at the ramp and the margin in sigmas at nine corners, the strobe period of the ring from its stages' gate capacitance and starving currents, and the strobes and quantisation of a reading at tt and 27 °C. The period that it predicts includes the lag. These are small-signal figures: near the decisions the outputs slew 1.3 to 2.1 times faster than the DC gain times the slope, since they are still catching up a lag of about 25 mV, so the file's strobes at tt and 27 °C, 37.7, are about three times the 13 that the trim bench counted in the CI run of commit caf1b40, and its period at 27 °C is 4.4 % short. `make window` predicts the strobes from the comparator bench's dynamic figures instead.
 
 `make offset` runs that Monte Carlo. benches/offset.py runs each tt_mm sample of seeds 1 to 20, and a nominal run, as one ngspice run of the whole block with EN low, since the kit draws mismatch once per instance in the order that the deck expands them and a deck of one comparator would draw another die. A source on the block's own RAMP net holds the ramp at VREF plus vdiff, and sixteen halvings find three trips at 27 °C in that run: the preamplifier's balance from operating points, the arming stage's trip from operating points, and the StrongARM's trip from short runs in which the ring strobes by itself. It writes runs/offset.toml with the sizing files' hash, the trips of every sample, and the sigma of each stage's trip from the balance and of the window between them, against the sizing file's sigmas referred to the ramp through the predicted gain. It fails when a sigma is not within a factor of 2 of its prediction either way, and tests/test_offset.py holds the record to the same and fails once the sizing files no longer match the hash. With `--change PART.DEVICE=W/L` it runs a copy of the netlist with other sizes.
 

@@ -40,7 +40,7 @@ STARVE_P      = ("pfet", 1.0, 0.5)
 BIAS_DIODE    = 4.0                   # length of the ring's bias diodes, 1 um fingers
 WINDOW_SIGMAS = 4.0                   # offset difference the arming window must hold
 
-SINK          = ("nfet", 1.0, 4.0)    # NB diode, tails and window sink, one copy each
+SINK          = ("nfet", 1.0, 4.0)    # NB diode, tails and the arming stage's second-stage sink
 PREAMP_PAIR   = ("nfet", 2.0, 1.0, 1)   # one finger, for little overlap onto the ramp
 PREAMP_LOAD   = ("pfet", 10.0, 2.0)   # diode load, one finger
 PREAMP_CROSS  = 8.0                   # cross-coupled load's finger, 0.8 of the diode

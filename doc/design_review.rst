@@ -1164,7 +1164,7 @@ before this one, with decks outside the repository, and were not kept.
      - The pair tripped with 25 and 175 nA in its two sides, where its
        differential transconductance is small, so a nA of mismatch in the
        mirror or the sinks moved the trip by several mV. Over the 20 seeds
-       of `make offset` the trip at the stage's input had a sigma of 19 mV
+       of a `make offset` run on the schematic of commit c7d4b14 the trip at the stage's input had a sigma of 19 mV
        against 3.9 mV predicted, and one seed's window came to 1.86 mV. The
        ratioed pair trips at equal currents; over 16 seeds its trip had a
        sigma of 5.5 mV.
@@ -1174,7 +1174,8 @@ before this one, with decks outside the repository, and were not kept.
        ramp's travel, which left no window.
    * - no clamp on the mirror's output
      - The output node swung about 0.5 V before M5 switched, and the
-       travel came to about 2 mV. The clamp shortens it to about 1.4 mV.
+       travel came to about 2 mV. With the clamp it was 1.30 to 1.40 mV in
+       the comparator bench of the CI run of commit caf1b40.
 
 The tool predicts the gain from the tables as the pair's gm over the loads'
 net conductance, and the output time constant from the loads' and the two

@@ -1174,7 +1174,7 @@ before this one, with decks outside the repository, and were not kept.
        ramp's travel, which left no window.
    * - no clamp on the mirror's output
      - The output node swung about 0.5 V before M5 switched, and the
-       travel came to about 2 mV. With the clamp it was 1.30 to 1.40 mV in
+       travel came to about 2 mV. With the clamp it was 1.33 to 1.40 mV in
        the comparator bench of the CI run of commit caf1b40.
 
 The tool predicts the gain from the tables as the pair's gm over the loads'

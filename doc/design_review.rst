@@ -54,7 +54,8 @@ the test or run that covers it, or the issue still to cover it.
      - Pair units of 5/2 give 2.6 mV of threshold sigma and break the Monte
        Carlo row.
      - high
-     - Units of 14/5 (70 um2).
+     - Units of 14/5 (70 um2) close the pair's share. The charging copy's
+       mismatch still fails the row at tt, 0 °C.
      - Not built; Monte Carlo stands in signoff/pending.
    * - 5
      - A 10/0.5 reset switch holds 42 fC/V and breaks the line row.

@@ -36,14 +36,16 @@ The figures below come from the spec check of `.ci/run` on a fresh clone of comm
 | Figure | Limit | Worst | Range |
 |---|---|---|---|
 | psrr_10k | at least 40 dB | 50.0 dB at ss, 0 °C | 50.0 to 53.4 dB |
-| loop phase margin | at least 45° | 70.3° at ss, 50 °C | 70.3 to 71.9° |
-| loop gain margin | at least 10 dB | 19.5 dB at ff, 50 °C | 19.5 to 20.7 dB |
+| loop phase margin of tsense_core alone, nothing else on G and VCP | at least 45° | 70.3° at ss, 50 °C | 70.3 to 71.9° |
+| loop gain margin of tsense_core alone, nothing else on G and VCP | at least 10 dB | 19.5 dB at ff, 50 °C | 19.5 to 20.7 dB |
 | start-up swing of S, last 20 us, 1.62, 1.8 and 1.98 V | at most 0.5 mV | 0.00006 mV at ss, 0 °C | 0.00002 to 0.00006 mV |
 | swing of S 30 us after a forced kick | at most 0.5 mV | 0.00001 mV | 0 to 0.00001 mV |
 | start-up, 10 us ramp, the slowest of three supplies | at most 100 us (stretch) | 51.5 us at ss, 0 °C | 44.4 to 51.5 us |
 | start-up, 10 ms ramp | at most 10.1 ms | 6.80 ms at ss, 0 °C | 6.05 to 6.80 ms |
 | coupling into B | at most 6 fF | 1.88 fF | |
 | bounding box of tsense_core | none for the cell | 87.33 by 141.02 um, 12,315 um2 | |
+
+In tsense the other blocks' mirror gates on G and VCP lower both margins.
 
 DRC, LVS, extraction and the five faults passed in that run. The start-up bench runs the extracted core with its wire resistance folded into its nets, and at tt, 0 °C and 1.8 V the folded core settled within 0.02 us of the whole extraction (doc/design_review.rst, Section 12). At 1.8 V the core settled in 37.6 to 42.3 us, and at 1.98 V in 33.3 to 36.9 us. The forced kick moved S by 0.16 to 0.24 mV at most before it settled again. Against the channel-routed layout of commit e562a82 the psrr figure of commit 226509b rose by 3.2 dB and the cell shrank by 13 % (doc/design_review.rst, Section 9). With VARM's tap and CARM gone, psrr at ss, 0 °C rose from the 47.8 dB of the CI run of commit 4f4440f, at the same bounding box.
 
@@ -166,7 +168,7 @@ The benches of `tsense` run on its schematic until the block is laid out. They a
 
 The trim, line and supply benches are scripts that write their own deck. ngspice drops the tc1 and tc2 that the kit's xhigh_po body carries on its card, so each deck includes, ahead of the kit, a copy of the kit's body subcircuit that `python -m hoatzin.models.xhigh_po` writes from the kit's own file at run time. The copy carries the card's law about 25 °C as a factor on r and as coefficients about 27 °C on the body's instance line, since ngspice refers an instance's coefficients to the circuit's tnom. The heads keep their own card, whose law ngspice does apply. ngspice keeps the first of two subcircuits of one name, but its parameter table keeps the last, so a second body with local parameters breaks every instance. The copy's body therefore has its own name, and only the 0p35 wrapper, whose parameters equal the kit's, is defined twice. Each run also reads a 50 um test resistor at 27 °C and at the run's temperature, or at 50 °C when that is within 10 K of 27 °C, and gives no figure unless the ratio follows the card within 0.5 %. `make models` writes the same copy to build/models/xhigh_po_tc.spice.
 
-Each reading stops just after the reset switch opens, before the next strobe window. A mismatch sample makes the three benches exit with an error, because Monte Carlo of the readings is not built (signoff/pending).
+Each reading stops just after the reset switch opens, before the next strobe window. A mismatch sample makes the three benches exit with an error, because Monte Carlo of the readings is not built (signoff/pending). The error row fails under mismatch at tt, 0 °C as built (signoff/pending).
 
 A period runs from one opening of the reset switch to the next. At tt and 27 °C the reading from EN release came to 47.8688 us and the one from the first reset to the second to 47.8903 us, 21 ns apart, under two strobe periods, in the readings record of commit 226509b. The benches therefore read one ramp from EN release.
 

@@ -168,7 +168,7 @@ The benches of `tsense` run on its schematic until the block is laid out. They a
 
 The trim, line and supply benches are scripts that write their own deck. ngspice drops the tc1 and tc2 that the kit's xhigh_po body carries on its card, so each deck includes, ahead of the kit, a copy of the kit's body subcircuit that `python -m hoatzin.models.xhigh_po` writes from the kit's own file at run time. The copy carries the card's law about 25 °C as a factor on r and as coefficients about 27 °C on the body's instance line, since ngspice refers an instance's coefficients to the circuit's tnom. The heads keep their own card, whose law ngspice does apply. ngspice keeps the first of two subcircuits of one name, but its parameter table keeps the last, so a second body with local parameters breaks every instance. The copy's body therefore has its own name, and only the 0p35 wrapper, whose parameters equal the kit's, is defined twice. Each run also reads a 50 um test resistor at 27 °C and at the run's temperature, or at 50 °C when that is within 10 K of 27 °C, and gives no figure unless the ratio follows the card within 0.5 %. `make models` writes the same copy to build/models/xhigh_po_tc.spice.
 
-Each reading stops just after the reset switch opens, before the next strobe window. A mismatch sample makes the three benches exit with an error, because Monte Carlo of the readings is not built (signoff/pending). The error row fails under mismatch at tt, 0 °C as built (signoff/pending).
+Each reading stops just after the reset switch opens, before the next strobe window. A mismatch sample makes the three benches exit with an error, because Monte Carlo of the readings is not built. The error row fails under mismatch at tt, 0 °C as built (signoff/pending).
 
 A period runs from one opening of the reset switch to the next. At tt and 27 °C the reading from EN release came to 47.8688 us and the one from the first reset to the second to 47.8903 us, 21 ns apart, under two strobe periods, in the readings record of commit 226509b. The benches therefore read one ramp from EN release.
 
